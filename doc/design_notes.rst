@@ -1,0 +1,89 @@
+Design notes
+============
+
+Each entry is a design failure met while building the converter, with its cause and the fix.
+
+Logic in the simulator
+----------------------
+
+* **Output bits above 31 read wrong.** The first wrapper gave d_cosim one 37-bit output vector. The top five bits
+  came back as copies of bits 4 to 0, because the shim that vlnggen compiles tests each output bit with a
+  32-bit integer mask. The outputs are now two vectors of 21 and 15 bits. vlnggen lists them by storage size,
+  and the Makefile compares its generated list with the order that the top level expects.
+* **The compiled library had no name.** vlnggen names the library after its first ``.v`` argument, so
+  ``sar_cosim.sv`` gave ``.so``. A two-line ``.v`` stub in the build folder includes the sources.
+* **Prediction was off for codes above about 816.** With prediction allowed only for abs(k) <= 9, a baseline at
+  code 850 was converted conventionally for ever. The logic now confirms a far window with one, two or three
+  ordinary decisions before presetting the rest of the MSBs at once; an Icarus run with baselines at 850, 150
+  and 980 shows 8, 7 and 9 decisions a sample after the first.
+
+Clock generator
+---------------
+
+* **The whole circuit stalled at the detector trips.** The first clock generator timed its settles with a
+  starved current source charging a MIM capacitor, and a strong-PMOS detector with positive feedback finished
+  each ramp. Its own bench passed at every corner, but every whole-circuit run stopped with "timestep too
+  small" where a ramp tripped its detector, at a different sample for each option set. The timers are now
+  lines of NAND stages: a long NMOS pair discharges a MOS load for the delay, and the line input resets every
+  stage at once. They have no positive feedback, and their delays move by a factor of 1.3 between ss_cold and
+  ff_hot. The stops did not end with this change; see the next section.
+
+* **Short settles shortened after the first one.** A weak pull-down cleared the short-settle ramp, which also
+  timed the comparator reset. When RDY fell quickly the ramp was only partly cleared, and later short settles
+  ran 6.4 ns against 10.3 ns for the first. The ramp now has a strong clear, and the reset delay has its own
+  stage.
+* **Delays spread by a factor of two over the corners.** A mid-supply inverter as the ramp detector gave
+  ss_cold delays 2.0 to 2.1 times the ff_hot ones. A strong-PMOS, weak-NMOS detector trips near VDD less the
+  PMOS threshold and follows the charging current, which brings the spread to about 1.2.
+* **Idle current of 80 to 110 uA.** A feedback device on the reset stage was driven from a net that is high
+  while GO is low and fought the detector. A series NMOS gated by GO removes the path.
+
+Whole-circuit simulation
+------------------------
+
+* **Runs stopped with "timestep too small, cause unrecorded".** The decks first set ``xtrtol=7``, which
+  gives the XSPICE circuit the truncation tolerance of a plain one (trtol 7) for speed. Record, ramp,
+  ripple, overrange and testmode then stopped at a different sample for each option set. In each stop that
+  was examined, an inverter of a settle line or the comparator latch had switched inside a single step of
+  0.1 to 2.5 ns just before, and from there Newton failed at every smaller step down to the minimum. The
+  clock generator alone, in its own bench with a standard-cell stand-in for the comparator and a largest
+  step of 5 ns, reproduces it within 0.5 us. Over eight supplies from 1.14 to 1.28 V at tt (Gear, reltol
+  1e-4) it stopped in 7 of 8 runs with trtol 7; in 7 of 8 with a largest step of 0.5 ns, 4 of 8 with 1 ns and
+  none with 0.2 ns; trapezoidal integration stopped in 4 of 8, backward Euler in 0 or 1 of 8, and trtol 1 or
+  2 in none. Looser tolerances, gmin, a shunt resistance or capacitance on every node, the KLU solver,
+  longer Newton loops and linear or MIM loads in place of the MOS loads only moved the stop. A largest step
+  of 0.2 ns still stopped the ramp at ss_cold (at 2.2 us, in the latch), and backward Euler was about four
+  times slower and made ngspice abort with a double free at the ``reset`` of the testmode bench. The
+  whole-circuit decks now leave the truncation tolerance at ngspice's own value for circuits with XSPICE
+  devices (trtol 1), with Gear, reltol 1e-4 and abstol 1e-10 A; that ramp then runs to its end at ss_cold.
+  Each new bench or corner is still a fresh test of this set.
+
+Comparator
+----------
+
+* **The latch fired too early.** The first latch had INT-gated PMOS pull-ups on its nodes and an NMOS tail. It
+  fired about 0.1 V into integration, so the decision rested on the latch's own offset, and current flowed
+  during integration. A weaker tail moved the firing point to VDD less the PMOS threshold, which drove the
+  integration nodes to about 0.7 V at ff_hot and pushed the input pair into triode at 0 V common mode
+  (0.82 mV rms). The latch is now precharged, with NMOS inputs gated by INTP and INTN, so it fires about one
+  NMOS threshold up whatever the supply.
+* **Noise at 0 V common mode, ff_hot.** The pair's source sits one gate-source voltage above the input, so the
+  pair runs out of drain headroom. Tying its bulk to VDDA instead of its source raises the tail node, and noise
+  fell from 0.565 to 0.486 mV. A 3 um pair gave 0.56 mV, too little margin, so the pair is 4 um.
+* **Noise bench traps.** Large chokes left in for the transient part made the ss_cold run take about three
+  minutes; they are 1 nH for the transient and 1 MH for ``.noise``. A ``save`` list suppresses the ``.noise``
+  output unless ``delete all`` runs first.
+
+Capacitor array, drivers and switches
+-------------------------------------
+
+* **Switch resistance against the top-plate budget.** At 1.08 V and -20 C a transmission gate has a dead zone
+  near 0.57 V, and its resistance times its junction capacitance is about 90 kOhm fF. A 10 kOhm switch then
+  needs about 10 fF on the plate, which breaks the 4 % budget at 200 fF. The unit capacitor grew to
+  4.9 x 4.9 um (36.8 fF), so each top plate is about 590 fF. kT/C drops to about 0.12 mV at tt; the switching
+  energy of the array grows about three times.
+* **Top-plate parasitics above 4 % at ff_hot.** With a 4.6 um unit the ratio read 4.01 %, because the MIM
+  capacitors shrink 10 % at that corner while the switch capacitance does not. The 4.9 um unit gives 3.56 %.
+* **A wrong preset leaks the held sample.** With both plates at 0.5 V, a preset of 256 + 32 takes the P plate
+  to -0.01 V, and the off NMOS of the sampling switch leaks about 15 nA at ff_hot. The ``dac_settle`` bench now
+  measures the preset after sampling the input of window 9, where that preset occurs, and prints the leakage.

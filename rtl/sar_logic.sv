@@ -1,0 +1,389 @@
+// SAR sequencing with an alpha-beta predictor that presets the MSB capacitors.
+module sar_logic (
+  input  logic       clks,
+  input  logic       rst_n,
+  input  logic [1:0] tm,
+  input  logic [3:0] msb_in,
+  input  logic [2:0] alpha,
+  input  logic       rdy,          // decision ready, from the clock generator
+  input  logic       cmp,          // 1: top plate P above N
+  output logic       trk,          // sampling switches on; its inverse runs the clock generator
+  output logic [8:0] dp,           // 1: P bottom plate of weight 2^i at ground
+  output logic [8:0] dn,
+  output logic       en32,         // weight-32 drivers enabled
+  output logic       long_settle,
+  output logic [9:0] dout,
+  output logic       valid,
+  output logic       sath,
+  output logic       satl,
+  output logic       pred,
+  output logic       forced
+);
+
+  localparam logic [1:0] TM_PRED = 2'b00;
+  localparam logic [1:0] TM_WINDOW = 2'b10;
+
+  typedef enum logic [2:0] {
+    S_FIRST,
+    S_CHECK,
+    S_CONV,
+    S_LSB,
+    S_END,
+    S_FIN
+  } state_t;
+
+  // SAMPLING CLOCK DOMAIN
+  // conv is set by a CLKS edge and cleared by the end of conversion. A conversion still running at the next edge
+  // is dropped by the same toggle, and the switches then track until the edge after.
+  logic       conv;
+  logic       fin;
+  logic       conv_clear;
+  logic [1:0] tm_q;
+  logic [3:0] msb_q;
+  logic [2:0] alpha_q;
+  logic       update_toggle;
+  logic       seen_toggle;
+
+  assign conv_clear = !rst_n || fin;
+
+  always_ff @(posedge clks or posedge conv_clear) begin
+    if (conv_clear) conv <= 1'b0;
+    else conv <= !conv;
+  end
+
+  always_ff @(posedge clks or negedge rst_n) begin
+    if (!rst_n) begin
+      tm_q <= 2'b01;
+      msb_q <= 4'd0;
+      alpha_q <= 3'd0;
+      seen_toggle <= 1'b0;
+    end else begin
+      tm_q <= tm;
+      msb_q <= msb_in;
+      alpha_q <= alpha;
+      seen_toggle <= update_toggle;
+    end
+  end
+
+  assign valid = update_toggle ^ seen_toggle;
+  assign trk = !conv;
+
+  // PREDICTOR STATE
+  logic [9:0]         amplitude;
+  logic signed [15:0] slope;         // codes per sample, 8 fraction bits
+  logic [9:0]         last_code;
+  logic               seeded;
+  logic               sat_count;
+  logic [2:0]         forced_count;
+
+  // PREDICTION
+  logic signed [11:0] predicted_raw;
+  logic [9:0]         predicted;
+  logic signed [11:0] window_raw;
+  logic signed [4:0]  window;
+  logic [3:0]         window_abs;
+  logic               window_up;
+  logic [1:0]         checks;
+  logic               predictive;
+  logic               forced_conv;
+  logic               window_test;
+  logic signed [4:0]  test_window;
+
+  always_comb begin
+    predicted_raw = $signed({2'b00, amplitude}) + 12'(($signed(slope) + 16'sd128) >>> 8);
+    if (predicted_raw < 0) predicted = 10'd0;
+    else if (predicted_raw > 12'sd1023) predicted = 10'd1023;
+    else predicted = predicted_raw[9:0];
+
+    window_raw = ($signed({2'b00, predicted}) - 12'sd496) >>> 5;
+    if (window_raw > 12'sd15) window = 5'sd15;
+    else if (window_raw < -12'sd15) window = -5'sd15;
+    else window = window_raw[4:0];
+
+    window_test = tm_q == TM_WINDOW;
+    test_window = 5'($signed({1'b0, msb_q, 1'b0}) - 6'sd15);
+    if (window_test) window = test_window;
+
+    window_up = window > 0;
+    window_abs = window_up ? window[3:0] : 4'(-window);
+
+    if (window_abs == 4'd0) checks = 2'd0;
+    else if (window_abs <= 4'd9) checks = 2'd1;
+    else if (window_abs <= 4'd13) checks = 2'd2;
+    else checks = 2'd3;
+
+    predictive = tm_q == TM_PRED && seeded && forced_count == 3'd0;
+    forced_conv = tm_q == TM_PRED && seeded && forced_count != 3'd0;
+  end
+
+  // CONVERSION CLOCK DOMAIN
+  // Every decision is clocked by RDY. The state is held in reset while the switches track.
+  logic       conv_reset;
+  state_t     state, state_next;
+  logic [3:0] pointer, pointer_next;
+  logic [1:0] checks_left, checks_left_next;
+  logic [9:0] code, code_next;
+  logic [5:0] lsb, lsb_next;
+  logic [8:0] dp_next, dn_next;
+  logic       en32_next;
+  logic       long_next;
+  logic       saturated, saturated_next;
+  logic       finish;
+  logic [9:0] result;
+  logic       result_sath, result_satl, result_pred;
+  logic [3:0] preset;
+  logic signed [11:0] window_base;
+  logic [1:0] lsb_flags, lsb_flags_next;   // LSB search saturated high, low
+
+  assign conv_reset = !rst_n || !conv;
+
+  function automatic logic [8:0] switch_bit(input logic [3:0] index);
+    switch_bit = 9'd1 << index;
+  endfunction
+
+  always_comb begin
+    state_next = state;
+    pointer_next = pointer;
+    checks_left_next = checks_left;
+    code_next = code;
+    lsb_next = lsb;
+    dp_next = dp;
+    dn_next = dn;
+    en32_next = 1'b1;
+    long_next = 1'b0;
+    saturated_next = saturated;
+    finish = 1'b0;
+    result = code;
+    result_sath = 1'b0;
+    result_satl = 1'b0;
+    result_pred = 1'b0;
+    preset = 4'd0;
+    window_base = 12'sd480 + (12'(window) <<< 5);
+    lsb_flags_next = lsb_flags;
+
+    unique case (state)
+      // free first decision, before any capacitor moves
+      S_FIRST: begin
+        if (window_test) begin
+          preset = window_abs;
+          if (window_up) dp_next[8:5] = preset;
+          else dn_next[8:5] = preset;
+          long_next = 1'b1;
+          pointer_next = 4'd5;
+          state_next = S_LSB;
+        end else if (predictive && checks == 2'd0) begin
+          lsb_next[5] = cmp;
+          if (cmp) dp_next = dp | switch_bit(4'd4);
+          else dn_next = dn | switch_bit(4'd4);
+          pointer_next = 4'd4;
+          state_next = S_LSB;
+        end else if (predictive && cmp == window_up) begin
+          code_next[9] = cmp;
+          if (checks == 2'd1) begin
+            preset = window_abs;
+            if (window_up) dp_next[8:5] = preset;
+            else dn_next[8:5] = preset;
+            long_next = 1'b1;
+            pointer_next = 4'd5;
+            state_next = S_LSB;
+          end else begin
+            if (cmp) dp_next = dp | switch_bit(4'd8);
+            else dn_next = dn | switch_bit(4'd8);
+            pointer_next = 4'd8;
+            checks_left_next = checks - 2'd1;
+            state_next = S_CHECK;
+          end
+        end else begin
+          // conventional, or a wrong sign that counts as a saturation
+          saturated_next = predictive;
+          code_next[9] = cmp;
+          if (cmp) dp_next = dp | switch_bit(4'd8);
+          else dn_next = dn | switch_bit(4'd8);
+          pointer_next = 4'd8;
+          state_next = S_CONV;
+        end
+      end
+
+      // conventional steps that confirm a far window before the rest is preset
+      S_CHECK: begin
+        code_next[pointer] = cmp;
+        if (cmp != window_up) begin
+          saturated_next = 1'b1;
+          if (cmp) dp_next = dp | switch_bit(pointer - 4'd1);
+          else dn_next = dn | switch_bit(pointer - 4'd1);
+          pointer_next = pointer - 4'd1;
+          state_next = S_CONV;
+        end else if (checks_left == 2'd1) begin
+          preset = window_abs & ((4'd1 << (pointer - 4'd5)) - 4'd1);
+          if (window_up) dp_next[8:5] = dp[8:5] | preset;
+          else dn_next[8:5] = dn[8:5] | preset;
+          long_next = 1'b1;
+          pointer_next = 4'd5;
+          state_next = S_LSB;
+        end else begin
+          if (cmp) dp_next = dp | switch_bit(pointer - 4'd1);
+          else dn_next = dn | switch_bit(pointer - 4'd1);
+          pointer_next = pointer - 4'd1;
+          checks_left_next = checks_left - 2'd1;
+        end
+      end
+
+      S_CONV: begin
+        code_next[pointer] = cmp;
+        if (pointer != 4'd0) begin
+          if (cmp) dp_next = dp | switch_bit(pointer - 4'd1);
+          else dn_next = dn | switch_bit(pointer - 4'd1);
+          pointer_next = pointer - 4'd1;
+        end else begin
+          finish = 1'b1;
+          result = code_next;
+          {result_sath, result_satl} = lsb_flags;
+        end
+      end
+
+      // six-bit search inside the window
+      S_LSB: begin
+        lsb_next[pointer[2:0]] = cmp;
+        if (pointer != 4'd0) begin
+          if (cmp) dp_next = dp | switch_bit(pointer - 4'd1);
+          else dn_next = dn | switch_bit(pointer - 4'd1);
+          pointer_next = pointer - 4'd1;
+        end else if (window_test) begin
+          finish = 1'b1;
+          result = {msb_q, lsb_next};
+          result_sath = &lsb_next;
+          result_satl = ~|lsb_next;
+        end else if (&lsb_next || ~|lsb_next) begin
+          // saturated: back to the held sample, then a whole conventional search
+          saturated_next = 1'b1;
+          lsb_flags_next = {&lsb_next, ~|lsb_next};
+          dp_next = 9'd0;
+          dn_next = 9'd0;
+          long_next = 1'b1;
+          pointer_next = 4'd9;
+          state_next = S_CONV;
+        end else begin
+          finish = 1'b1;
+          result = 10'(window_base + 12'(lsb_next));
+          result_pred = 1'b1;
+        end
+      end
+
+      S_END: state_next = S_FIN;
+
+      default: state_next = S_FIN;
+    endcase
+
+    if (finish) begin
+      dp_next = 9'd0;
+      dn_next = 9'd0;
+      long_next = 1'b1;
+      state_next = S_END;
+    end
+  end
+
+  always_ff @(posedge rdy or posedge conv_reset) begin
+    if (conv_reset) begin
+      state <= S_FIRST;
+      pointer <= 4'd9;
+      checks_left <= 2'd0;
+      code <= 10'd0;
+      lsb <= 6'd0;
+      dp <= 9'd0;
+      dn <= 9'd0;
+      en32 <= 1'b0;
+      long_settle <= 1'b0;
+      saturated <= 1'b0;
+      lsb_flags <= 2'b00;
+    end else begin
+      state <= state_next;
+      pointer <= pointer_next;
+      checks_left <= checks_left_next;
+      code <= code_next;
+      lsb <= lsb_next;
+      dp <= dp_next;
+      dn <= dn_next;
+      en32 <= en32_next;
+      long_settle <= long_next;
+      saturated <= saturated_next;
+      lsb_flags <= lsb_flags_next;
+    end
+  end
+
+  assign fin = state == S_FIN;
+
+  // RESULT AND PREDICTOR UPDATE
+  logic signed [11:0] error;
+  logic signed [20:0] slope_sum;
+  logic signed [15:0] slope_step;
+  logic signed [15:0] slope_seed;
+  logic signed [11:0] code_step;
+
+  localparam logic signed [20:0] SLOPE_MAX = 21'sd32512;  // 127 codes per sample
+
+  always_comb begin
+    error = $signed({2'b00, result}) - $signed({2'b00, predicted});
+    slope_sum = 21'(slope) + ((21'(error) <<< 8) >>> alpha_q);
+    if (slope_sum > SLOPE_MAX) slope_step = 16'(SLOPE_MAX);
+    else if (slope_sum < -SLOPE_MAX) slope_step = 16'(-SLOPE_MAX);
+    else slope_step = slope_sum[15:0];
+
+    code_step = $signed({2'b00, result}) - $signed({2'b00, last_code});
+    if (code_step > 12'sd127) slope_seed = 16'(SLOPE_MAX);
+    else if (code_step < -12'sd127) slope_seed = 16'(-SLOPE_MAX);
+    else slope_seed = 16'(code_step) <<< 8;
+  end
+
+  always_ff @(posedge rdy or negedge rst_n) begin
+    if (!rst_n) begin
+      dout <= 10'd0;
+      sath <= 1'b0;
+      satl <= 1'b0;
+      pred <= 1'b0;
+      forced <= 1'b0;
+      update_toggle <= 1'b0;
+      amplitude <= 10'd512;
+      slope <= 16'sd0;
+      last_code <= 10'd512;
+      seeded <= 1'b0;
+      sat_count <= 1'b0;
+      forced_count <= 3'd0;
+    end else if (conv && finish) begin
+      dout <= result;
+      sath <= result_sath;
+      satl <= result_satl;
+      pred <= result_pred;
+      forced <= forced_conv;
+      update_toggle <= !update_toggle;
+
+      seeded <= tm_q == TM_PRED;
+      if (!window_test) begin
+        last_code <= result;
+        amplitude <= result;
+      end
+
+      if (window_test) begin
+        // predictor and saturation count frozen
+      end else if (tm_q != TM_PRED) begin
+        slope <= slope_step;
+        sat_count <= 1'b0;
+        forced_count <= 3'd0;
+      end else if (!seeded) begin
+        slope <= 16'sd0;
+        sat_count <= 1'b0;
+        forced_count <= 3'd0;
+      end else if (forced_conv) begin
+        forced_count <= forced_count - 3'd1;
+        if (forced_count == 3'd1) slope <= slope_seed;
+      end else begin
+        slope <= slope_step;
+        if (!saturated) sat_count <= 1'b0;
+        else if (sat_count) begin
+          sat_count <= 1'b0;
+          forced_count <= 3'd4;
+        end else sat_count <= 1'b1;
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,116 @@
+* 10-bit predictive SAR ADC, top level
+
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.subckt sar_adc VINP VINN VREF VDDA VDDD VSS CLKS RST_N TM1 TM0 MSB_IN3 MSB_IN2 MSB_IN1 MSB_IN0
++ ALPHA2 ALPHA1 ALPHA0 DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0
++ VALID SATH SATL PRED FORCED
+
+* REFERENCE DECOUPLING
+* 15 pF keeps the reference within 0.1 LSB of its final value at each decision, since the
+* 50 Ohm source restores it in well under a settle delay.
+XCref1 VREF VSS cap_cmim w=50u l=50u m=1
+XCref2 VREF VSS cap_cmim w=50u l=50u m=1
+XCref3 VREF VSS cap_cmim w=50u l=50u m=1
+XCref4 VREF VSS cap_cmim w=50u l=50u m=1
+
+* SAMPLING SWITCHES
+* The LSB nodes track VREF, not the input, so that switching the LSB sub-array never takes them below ground.
+XswTP TOPP VINP trk trkb VDDD VSS sar_sw
+XswTN TOPN VINN trk trkb VDDD VSS sar_sw
+XswLP LSBP VREF trk trkb VDDD VSS sar_sw
+XswLN LSBN VREF trk trkb VDDD VSS sar_sw
+
+* The weight-32 bottom plates sample the input too, which scales the input by about 15/16 against the DAC range.
+XswBP BOT32P VINP trk trkb VDDD VSS sar_sw
+XswBN BOT32N VINN trk trkb VDDD VSS sar_sw
+
+* CAPACITOR ARRAYS AND DRIVERS
+Xdac TOPP TOPN LSBP LSBN dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ en32 en32b BOT32P BOT32N VREF VSS sar_dac
+
+* COMPARATOR AND CLOCK GENERATOR
+Xcomp TOPP TOPN clkc outp outn VDDA VSS sar_comp
+Xclkgen trkb long outp outn clkc rdy VDDD VSS sar_clkgen
+
+* INTERFACE BUFFERS, ANALOG TO LOGIC
+Xib_cmp cmp_i outp VDDD VSS sg13g2_buf_1
+Xib_rdy rdy_i rdy VDDD VSS sg13g2_buf_1
+Xib_clks clks_i CLKS VDDD VSS sg13g2_buf_1
+Xib_rst rst_i RST_N VDDD VSS sg13g2_buf_1
+Xib_tm1 tm1_i TM1 VDDD VSS sg13g2_buf_1
+Xib_tm0 tm0_i TM0 VDDD VSS sg13g2_buf_1
+Xib_m3 m3_i MSB_IN3 VDDD VSS sg13g2_buf_1
+Xib_m2 m2_i MSB_IN2 VDDD VSS sg13g2_buf_1
+Xib_m1 m1_i MSB_IN1 VDDD VSS sg13g2_buf_1
+Xib_m0 m0_i MSB_IN0 VDDD VSS sg13g2_buf_1
+Xib_a2 a2_i ALPHA2 VDDD VSS sg13g2_buf_1
+Xib_a1 a1_i ALPHA1 VDDD VSS sg13g2_buf_1
+Xib_a0 a0_i ALPHA0 VDDD VSS sg13g2_buf_1
+
+Abridge_in [clks_i rst_i tm1_i tm0_i m3_i m2_i m1_i m0_i a2_i a1_i a0_i rdy_i cmp_i]
++ [d_clks d_rst d_tm1 d_tm0 d_m3 d_m2 d_m1 d_m0 d_a2 d_a1 d_a0 d_rdy d_cmp] logic_in
+
+* LOGIC
+* Outputs follow vlnggen's order: the status vector, then the control vector.
+Alogic [d_clks d_rst d_tm1 d_tm0 d_m3 d_m2 d_m1 d_m0 d_a2 d_a1 d_a0 d_rdy d_cmp]
++ [d_o9 d_o8 d_o7 d_o6 d_o5 d_o4 d_o3 d_o2 d_o1 d_o0 d_valid d_sath d_satl d_pred d_forced
++  d_trk d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1 d_dp0 d_dn8 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2 d_dn1 d_dn0
++  d_en32 d_long] sar_logic_cosim
+
+Abridge_out [d_o9 d_o8 d_o7 d_o6 d_o5 d_o4 d_o3 d_o2 d_o1 d_o0 d_valid d_sath d_satl d_pred d_forced
++  d_trk d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1 d_dp0 d_dn8 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2 d_dn1 d_dn0
++  d_en32 d_long]
++ [o9 o8 o7 o6 o5 o4 o3 o2 o1 o0 valid_l sath_l satl_l pred_l forced_l
++  trk_l dp8_l dp7_l dp6_l dp5_l dp4_l dp3_l dp2_l dp1_l dp0_l dn8_l dn7_l dn6_l dn5_l dn4_l dn3_l dn2_l dn1_l dn0_l
++  en32_l long_l] logic_out
+
+* INTERFACE BUFFERS, LOGIC TO ANALOG
+Xob_trk trk trk_l VDDD VSS sg13g2_buf_2
+Xob_trkb trkb trk_l VDDD VSS sg13g2_inv_2
+Xob_en32 en32 en32_l VDDD VSS sg13g2_buf_1
+Xob_en32b en32b en32_l VDDD VSS sg13g2_inv_1
+Xob_long long long_l VDDD VSS sg13g2_buf_1
+Xob_dp8 dp8 dp8_l VDDD VSS sg13g2_buf_1
+Xob_dp7 dp7 dp7_l VDDD VSS sg13g2_buf_1
+Xob_dp6 dp6 dp6_l VDDD VSS sg13g2_buf_1
+Xob_dp5 dp5 dp5_l VDDD VSS sg13g2_buf_1
+Xob_dp4 dp4 dp4_l VDDD VSS sg13g2_buf_1
+Xob_dp3 dp3 dp3_l VDDD VSS sg13g2_buf_1
+Xob_dp2 dp2 dp2_l VDDD VSS sg13g2_buf_1
+Xob_dp1 dp1 dp1_l VDDD VSS sg13g2_buf_1
+Xob_dp0 dp0 dp0_l VDDD VSS sg13g2_buf_1
+Xob_dn8 dn8 dn8_l VDDD VSS sg13g2_buf_1
+Xob_dn7 dn7 dn7_l VDDD VSS sg13g2_buf_1
+Xob_dn6 dn6 dn6_l VDDD VSS sg13g2_buf_1
+Xob_dn5 dn5 dn5_l VDDD VSS sg13g2_buf_1
+Xob_dn4 dn4 dn4_l VDDD VSS sg13g2_buf_1
+Xob_dn3 dn3 dn3_l VDDD VSS sg13g2_buf_1
+Xob_dn2 dn2 dn2_l VDDD VSS sg13g2_buf_1
+Xob_dn1 dn1 dn1_l VDDD VSS sg13g2_buf_1
+Xob_dn0 dn0 dn0_l VDDD VSS sg13g2_buf_1
+
+* OUTPUT PINS
+Xob_o9 DOUT9 o9 VDDD VSS sg13g2_buf_1
+Xob_o8 DOUT8 o8 VDDD VSS sg13g2_buf_1
+Xob_o7 DOUT7 o7 VDDD VSS sg13g2_buf_1
+Xob_o6 DOUT6 o6 VDDD VSS sg13g2_buf_1
+Xob_o5 DOUT5 o5 VDDD VSS sg13g2_buf_1
+Xob_o4 DOUT4 o4 VDDD VSS sg13g2_buf_1
+Xob_o3 DOUT3 o3 VDDD VSS sg13g2_buf_1
+Xob_o2 DOUT2 o2 VDDD VSS sg13g2_buf_1
+Xob_o1 DOUT1 o1 VDDD VSS sg13g2_buf_1
+Xob_o0 DOUT0 o0 VDDD VSS sg13g2_buf_1
+Xob_valid VALID valid_l VDDD VSS sg13g2_buf_1
+Xob_sath SATH sath_l VDDD VSS sg13g2_buf_1
+Xob_satl SATL satl_l VDDD VSS sg13g2_buf_1
+Xob_pred PRED pred_l VDDD VSS sg13g2_buf_1
+Xob_forced FORCED forced_l VDDD VSS sg13g2_buf_1
+
+* BRIDGE MODELS
+* One nanosecond each way stands in for the synthesised logic's own delay.
+.model logic_in adc_bridge in_low=0.45 in_high=0.65 rise_delay=1n fall_delay=1n
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+.model sar_logic_cosim d_cosim simulation="$ROOT/build/cosim/sar_cosim.so"
+
+.ends
