@@ -54,9 +54,27 @@ Whole-circuit simulation
   longer Newton loops and linear or MIM loads in place of the MOS loads only moved the stop. A largest step
   of 0.2 ns still stopped the ramp at ss_cold (at 2.2 us, in the latch), and backward Euler was about four
   times slower and made ngspice abort with a double free at the ``reset`` of the testmode bench. The
-  whole-circuit decks now leave the truncation tolerance at ngspice's own value for circuits with XSPICE
+  whole-circuit decks then left the truncation tolerance at ngspice's own value for circuits with XSPICE
   devices (trtol 1), with Gear, reltol 1e-4 and abstol 1e-10 A; that ramp then runs to its end at ss_cold.
   Each new bench or corner is still a fresh test of this set.
+* **trtol 1 still stopped at ff_hot.** With trtol 1 the overrange bench stopped at 1.18 us and the ramp at
+  8.2 us at ff_hot. The overrange stop came while the last inverter of the long settle line switched (its
+  input at 0.68 V, its output rising through 0.1 V). Longer Newton loops (itl4 100) gave the very same stops. The clock
+  generator bench reproduces it with a largest step of 5 ns: trtol 1 stopped in 4 of 16 supplies from 1.25 to
+  1.40 V at ff_hot and in 1 of 16 from 1.00 V at ss_cold, and in none at tt; at ff_hot a largest step of
+  0.5 ns stopped in 1 of 16 and 0.2 ns in none; trtol 0.5 stopped in none of 80 runs (16 at tt, 32 at
+  ss_cold, 32 at ff_hot). The overrange bench at ff_hot then runs to its end in 564 s, against 746 s with a
+  0.2 ns largest step and trtol 1, and gives the same code error (1 LSB). The whole-circuit decks use Gear,
+  reltol 1e-4, abstol 1e-10 A and trtol 0.5.
+* **A conversion costs about 50 s of one thread, not 20 s.** With these options one 1 us conversion period of
+  the whole circuit costs 45 to 59 s on one thread at tt (ripple 952 s for 21 us, record 1216 s for 25 us,
+  ramp 977 s for 17 us, overrange 586 s for 10 us; each a ``signoff sim`` run at tt, eight runs at once on
+  the eight cores). What was done to shorten it: every deck saves only the pins, the supply currents and the
+  four plate nodes; abstol is 1e-10 A in place of 1e-12 A; the largest step is the 5 ns print step, with no
+  smaller tmax, since a 0.2 ns tmax made the overrange bench a third slower; the KLU solver was no faster
+  (574 s against 564 s for overrange at ff_hot). The truncation tolerance cannot be loosened (previous item).
+  No bench was cut: the ramp has 16 conversions, the record 24, the ripple bench 20, overrange 9, the energy
+  bench the record twice and testmode 50 at 2 MS/s. The whole CI run takes CI_WALL_TIME.
 
 Comparator
 ----------

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed twice by readers who had no part in it and had only the specification and the plan. They
-worked concrete cases through it and reported the faults they could show. The plan carries every fix below. The
-last column names the bench or run that covers each case, or the part that will bring it while that part is not
-built yet (those parts stand in ``signoff/pending``).
+The plan was reviewed twice, each time from the specification and the plan alone, by working concrete cases
+through it; nothing was simulated in either review. The design carries every fix below. The last column
+names the bench or run that covers each case, or the part that will bring it while that part is not built yet
+(those parts stand in ``signoff/pending``).
 
 First review
 ------------

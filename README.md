@@ -28,10 +28,32 @@ standard cell (sg13g2_stdcell) on VDDD.
 
 ## Results
 
-Figures are from the schematic (transistors at the typical corner unless named) with estimated wire loads;
-no layout exists yet. Each names the `signoff` bench that made it.
+Every figure below is from the schematic, with the kit's transistors and estimated wire loads; no layout
+and no model exist yet. Each comes from one run of `signoff sim signoff/adc.toml BENCH --corner CORNER` on the
+decks of this revision (BENCH is the bench named in the row); `make test` runs them all again. tt is 1.2 V and
+27 C, ss_cold 1.08 V and -20 C, ff_hot 1.32 V and 85 C.
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| conversion_typical: code error of the full-scale ramp after best-fit offset and gain | at most 2 LSB at tt | 0.90 LSB | | | ramp |
+| conversion | at most 3 LSB | 0.90 LSB | 0.79 LSB | 0.71 LSB | ramp |
+| codes reached by the ramp from 16 to 1008 | (printed) | 24 to 999 | 27 to 996 | 19 to 1004 | ramp |
+| record_error_typical: code error of the 24-sample record | at most 2 LSB at tt | 0.50 LSB | | | record |
+| record_error | at most 3 LSB | 0.50 LSB | 0.57 LSB | 0.74 LSB | record |
+| fallback_taken: forced episodes in the record | at least 1 | 1 | 1 | 1 | record |
+| fallback_recovered: predictive mode resumed after it | at least 1 | 1 | 1 | 1 | record |
+| predictive codes in the record (of 24) | (printed) | 17 | 17 | 17 | record |
+| power over the record | at most 25 uW at tt | 6.23 uW | 4.95 uW | 9.28 uW | record |
+| supply_ripple: code shift under supply ripple | at most 1 LSB | 1 LSB | 0 LSB | 0 LSB | ripple |
+| test_mode_window: TM=10 code error against the TM=01 fit | at most 3 LSB at tt | 3 LSB | | | testmode |
+| test_mode_flags: wrong SATH, SATL, PRED or FORCED | 0 at tt | 0 | | | testmode |
+| comparator_noise: worst of 0, 0.25 and 0.5 V common mode | at most 0.6 mV rms | 0.41 mV | 0.34 mV | 0.49 mV | comp_noise |
+| energy_ratio: predictive against conventional energy (stretch) | at most 0.8 at tt | ENERGY_RATIO | | | energy |
+| overrange (project row): far-off predictions against TM=01 codes | at most 3 LSB | 0 LSB | 0 LSB | 1 LSB | overrange |
+| lsb_node (project row): lowest LSB node voltage over the record | at least 0 V | 0.044 V | 0.048 V | 0.043 V | record |
+
+The rows of the model, the logic bench and reset test and the logic flow have no bench yet; they stand in
+`signoff/pending` with the parts still to be built.
 
 ## Getting started
 
