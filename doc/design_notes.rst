@@ -74,7 +74,7 @@ Whole-circuit simulation
   smaller tmax, since a 0.2 ns tmax made the overrange bench a third slower; the KLU solver was no faster
   (574 s against 564 s for overrange at ff_hot). The truncation tolerance cannot be loosened (previous item).
   No bench was cut: the ramp has 16 conversions, the record 24, the ripple bench 20, overrange 9, the energy
-  bench the record twice and testmode 50 at 2 MS/s. The whole CI run takes CI_WALL_TIME.
+  bench the record twice and testmode 50 at 2 MS/s.
 
 Comparator
 ----------

@@ -48,7 +48,7 @@ decks of this revision (BENCH is the bench named in the row); `make test` runs t
 | test_mode_window: TM=10 code error against the TM=01 fit | at most 3 LSB at tt | 3 LSB | | | testmode |
 | test_mode_flags: wrong SATH, SATL, PRED or FORCED | 0 at tt | 0 | | | testmode |
 | comparator_noise: worst of 0, 0.25 and 0.5 V common mode | at most 0.6 mV rms | 0.41 mV | 0.34 mV | 0.49 mV | comp_noise |
-| energy_ratio: predictive against conventional energy (stretch) | at most 0.8 at tt | ENERGY_RATIO | | | energy |
+| energy_ratio: predictive against conventional energy (stretch) | at most 0.8 at tt | 0.857 (missed; stretch, gates nothing) | | | energy |
 | overrange (project row): far-off predictions against TM=01 codes | at most 3 LSB | 0 LSB | 0 LSB | 1 LSB | overrange |
 | lsb_node (project row): lowest LSB node voltage over the record | at least 0 V | 0.044 V | 0.048 V | 0.043 V | record |
 
