@@ -75,7 +75,7 @@ Whole-circuit simulation
   (574 s against 564 s for overrange at ff_hot). The truncation tolerance cannot be loosened (previous item).
   No bench was cut: the ramp has 16 conversions, the record 24, the ripple bench 20, overrange 9, the energy
   bench the record twice and testmode 50 at 2 MS/s. The whole CI run (``.ci/run`` on a clean clone, eight
-  simulations at once) took 4131 s, of which the sign-off took 4092 s, against the specification's aim of 30
+  simulations at once) took 4131 s and 4269 s in two runs, of which the sign-off took 4092 s and 4230 s, against the specification's aim of 30
   minutes: ``signoff`` starts the benches in the order of the specification's rows, so the energy bench,
   alone about 44 minutes, starts about 18 minutes in.
 * **Operating points at ss_cold.** The ramp and overrange decks start with every supply at 0 V, so the plates
