@@ -42,9 +42,9 @@ stimuli: $(STIMULI:%=build/stimuli/%.spice)
 
 build/stimuli/testmode.spice: PERIOD := 500e-9
 
-build/stimuli/%.spice: tests/cases/%.txt scripts/stimulus.py
+build/stimuli/%.spice: tests/cases/%.txt scripts/stimulus.tcl
 	mkdir -p build/stimuli
-	python3 scripts/stimulus.py $< $@ --period $(or $(PERIOD),1e-6)
+	tclsh scripts/stimulus.tcl $< $@ --period $(or $(PERIOD),1e-6)
 
 # MAIN JOB
 # the 24-sample record at tt, printed sample by sample

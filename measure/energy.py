@@ -6,29 +6,41 @@ from measure.codes import sample_outputs
 from measure.power import average_power
 from measure.waveform import MeasureError, read_table, report, run_file
 
-SUPPLIES = (("v(vdda_src)", "i(vdda)"), ("v(vref_src)", "i(vref)"))
+SUPPLIES = {"vdda": ("v(vdda_src)", "i(vdda)"), "vref": ("v(vref_src)", "i(vref)")}
 
 
 def record_energy(table, vdd):
-    """DAC and comparator energy over the sampled record, and the codes, which must all be there."""
+    """Energy drawn from each of VDDA and VREF over the sampled record, and the samples, which must all have a code."""
     samples = sample_outputs(table, vdd)
     if not np.all(samples["valid"]):
         raise MeasureError("a conversion gave no code")
     edges = samples["edge"]
     stop = edges[-1] + (edges[-1] - edges[-2])
-    return average_power(table, SUPPLIES, edges[0], stop) * (stop - edges[0]), samples
+    energy = {name: average_power(table, (pair,), edges[0], stop) * (stop - edges[0])
+              for name, pair in SUPPLIES.items()}
+    return energy, samples
+
+
+def energy_figures(predictive, conventional, samples):
+    """Ratio of the summed energies, the record totals and the mean energy of one sample, in pJ."""
+    count = len(samples["edge"])
+    figures = {"energy_ratio": sum(predictive.values()) / sum(conventional.values())}
+    for mode, energy in (("predictive", predictive), ("conventional", conventional)):
+        figures[f"{mode}_pj"] = sum(energy.values()) * 1e12
+        figures[f"{mode}_sample_pj"] = sum(energy.values()) * 1e12 / count
+        for name, value in energy.items():
+            figures[f"{mode}_{name}_pj"] = value * 1e12
+    figures["pred_count"] = int(np.count_nonzero(samples["pred"]))
+    return figures
 
 
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
-    predictive, pred_samples = record_energy(read_table(run_file("energy_pred.txt")), vdd)
-    conventional, _ = record_energy(read_table(run_file("energy_conv.txt")), vdd)
-    report({
-        "energy_ratio": predictive / conventional,
-        "predictive_pj": predictive * 1e12,
-        "conventional_pj": conventional * 1e12,
-        "pred_count": int(np.count_nonzero(pred_samples["pred"])),
-    })
+    predictive, samples = record_energy(read_table(run_file("energy_pred.txt")), vdd)
+    conventional, conventional_samples = record_energy(read_table(run_file("energy_conv.txt")), vdd)
+    if len(conventional_samples["edge"]) != len(samples["edge"]):
+        raise MeasureError("the two records hold different sample counts")
+    report(energy_figures(predictive, conventional, samples))
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from measure.codes import read_case, sample_outputs
+from measure.energy import energy_figures, record_energy
 from measure.linearity import best_fit, code_error
 from measure.overrange import reference_error
 from measure.power import average_power
@@ -127,6 +128,43 @@ def test_average_power_of_a_drawn_current():
     power = average_power(table, (("v(a)", "i(a)"), ("v(b)", "i(b)")), 0.0, 2e-6)
     assert power == pytest.approx(1.2 * 20e-6 + 2e-6, rel=1e-3)
     assert average_power(table, (("v(a)", "i(a)"),), 1.2e-6, 2e-6) == pytest.approx(1.2 * 30e-6, rel=1e-3)
+
+
+# ENERGY
+def supplied_run(codes, vdda_amps, vref_amps):
+    table = digital_run(codes)
+    time = table["time"]
+    table.update({"v(vdda_src)": time * 0 + VDD, "i(vdda)": time * 0 - vdda_amps,
+                  "v(vref_src)": time * 0 + 1.0, "i(vref)": time * 0 - vref_amps})
+    return table
+
+
+def test_record_energy_splits_the_supplies():
+    energy, samples = record_energy(supplied_run([100, 200, 300, 400], 5e-6, 2e-6), VDD)
+    # four periods from the first edge
+    assert energy["vdda"] == pytest.approx(VDD * 5e-6 * 4e-6, rel=1e-3)
+    assert energy["vref"] == pytest.approx(1.0 * 2e-6 * 4e-6, rel=1e-3)
+    assert len(samples["edge"]) == 4
+
+
+def test_energy_figures_per_sample_and_ratio():
+    predictive = {"vdda": 3e-12, "vref": 1e-12}
+    conventional = {"vdda": 4e-12, "vref": 4e-12}
+    samples = {"edge": np.arange(4) * PERIOD, "pred": np.array([0, 1, 1, 1])}
+    figures = energy_figures(predictive, conventional, samples)
+    assert figures["energy_ratio"] == pytest.approx(0.5)
+    assert energy_figures(conventional, predictive, samples)["energy_ratio"] == pytest.approx(2.0)
+    assert figures["predictive_sample_pj"] == pytest.approx(1.0)
+    assert figures["conventional_vref_pj"] == pytest.approx(4.0)
+    assert figures["predictive_vdda_pj"] == pytest.approx(3.0)
+    assert figures["pred_count"] == 3
+
+
+def test_record_energy_without_current_fails():
+    table = supplied_run([100, 200, 300], 5e-6, 2e-6)
+    del table["i(vref)"]
+    with pytest.raises(MeasureError):
+        record_energy(table, VDD)
 
 
 def test_average_power_window_outside_run_fails():
