@@ -37,7 +37,7 @@ build/cosim/sar_cosim.so: rtl/sar_logic.sv rtl/sar_cosim.sv
 	printf 'VL_DATA(16,status,14,0)\nVL_DATA(,control,20,0)\n' | diff - <(grep -v '^/\*' build/cosim/sar_cosim_obj_dir/outputs.h)
 
 # BENCH STIMULI
-STIMULI := ramp record ripple overrange testmode
+STIMULI := ramp record ripple overrange testmode ends
 stimuli: $(STIMULI:%=build/stimuli/%.spice)
 
 build/stimuli/testmode.spice: PERIOD := 500e-9

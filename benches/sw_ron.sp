@@ -25,9 +25,16 @@ VL leak 0 62.5m
 VLB leak_in 0 1.0
 XLEAK leak leak_in enb en vdd 0 sar_sw
 
+* HOLD ISOLATION
+* The same plate level against an input at the bottom of the range: the difference is what an input that
+* moves during the conversion adds to the held charge.
+VL2 leak2 0 62.5m
+VLB2 leak_in2 0 10m
+XLEAK2 leak2 leak_in2 enb en vdd 0 sar_sw
+
 .control
 set num_threads=1
-save i(VSENSE) i(VC) i(VL)
+save i(VSENSE) i(VC) i(VL) i(VL2)
 
 dc VA 0 1.0 0.005
 let ron = 1m/abs(i(VSENSE))
@@ -53,6 +60,8 @@ end
 
 op
 let leak_na = abs(i(VL))/1n
+let leak_swing_na = abs(i(VL) - i(VL2))/1n
 echo "leak_na = $&leak_na"
+echo "leak_swing_na = $&leak_swing_na"
 .endc
 .end

@@ -25,7 +25,7 @@ save v(clks) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(do
 + v(valid) v(pred) v(forced) v(sath) v(satl)
 
 * GAIN AND OFFSET FIT
-tran 5n 2.01u
+tran 5n 3.01u
 if length(time) < 100
   quit 1
 end
@@ -39,7 +39,7 @@ source testmode_centres.ngs
 
 * WINDOWS
 reset
-tran 5n 26.01u
+tran 5n 27.01u
 if length(time) < 100
   quit 1
 end

@@ -1,4 +1,5 @@
 import os
+import sys
 
 import numpy as np
 
@@ -50,10 +51,12 @@ def write_samples(path, inputs, samples):
 
 
 def main():
-    inputs, _ = read_case("tests/cases/record.txt")
-    table = read_table(run_file("record.txt"))
+    # the ends bench converts its own case through the same deck and figures
+    name = sys.argv[1] if len(sys.argv) > 1 else "record"
+    inputs, _ = read_case(f"tests/cases/{name}.txt")
+    table = read_table(run_file(f"{name}.txt"))
     figures, samples = record_figures(table, inputs, float(os.environ["SIGNOFF_VDD"]))
-    write_samples(run_file("record_samples.csv"), inputs, samples)
+    write_samples(run_file(f"{name}_samples.csv"), inputs, samples)
     report(figures)
 
 

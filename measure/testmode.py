@@ -7,7 +7,9 @@ from measure.codes import sample_outputs
 from measure.linearity import best_fit
 from measure.waveform import MeasureError, column, read_table, report, run_file
 
-FIT_INPUTS = (256.0, 768.0)   # nominal codes of the two conventional conversions
+# Fit points reach out to the end windows: a line through codes 256 and 768 alone was extrapolated there and
+# carried the conventional transfer's bow into windows 0 to 3 and 12 to 15 (up to 3 LSB at tt).
+FIT_INPUTS = (48.0, 304.0, 720.0, 976.0)   # nominal codes of the conventional conversions
 WINDOWS = 16
 SPAN = 48                     # codes above and below each centre
 CENTRE = 32
@@ -23,7 +25,7 @@ def window_targets():
 
 
 def centre_inputs(codes):
-    """Nominal input codes that reach the window targets on the line fitted through the two conventional codes."""
+    """Nominal input codes that reach the window targets on the line fitted to the conventional codes."""
     offset, gain = best_fit(FIT_INPUTS, codes)
     if gain <= 0:
         raise MeasureError(f"fitted gain {gain:g} is not positive")
@@ -58,9 +60,10 @@ def fit():
     # runs inside ngspice, where the corner's supply is known only from the clock swing
     table = read_table(run_file("testmode_fit.txt"))
     samples = sample_outputs(table, float(np.max(column(table, "v(clks)"))))
-    if len(samples["code"]) < 2 or not np.all(samples["valid"][:2]):
-        raise MeasureError("the two conventional conversions gave no code")
-    inputs = centre_inputs(samples["code"][:2])
+    fits = len(FIT_INPUTS)
+    if len(samples["code"]) < fits or not np.all(samples["valid"][:fits]):
+        raise MeasureError("a conventional fit conversion gave no code")
+    inputs = centre_inputs(samples["code"][:fits])
     lines = ["*ng_script"] + [f"alterparam vt{index} = {value:.4f}" for index, value in enumerate(inputs)]
     run_file("testmode_centres.ngs").write_text("\n".join(lines) + "\n")
 
@@ -72,8 +75,10 @@ def main():
     table = read_table(run_file("testmode.txt"))
     samples = sample_outputs(table, float(os.environ["SIGNOFF_VDD"]))
     fitted = sample_outputs(read_table(run_file("testmode_fit.txt")), float(os.environ["SIGNOFF_VDD"]))
-    offset, gain = best_fit(FIT_INPUTS, fitted["code"][:2])
-    figures = window_figures(samples["code"][2:], samples["sath"][2:], samples["satl"][2:], samples["valid"][2:])
+    fits = len(FIT_INPUTS)
+    offset, gain = best_fit(FIT_INPUTS, fitted["code"][:fits])
+    figures = window_figures(samples["code"][fits:], samples["sath"][fits:], samples["satl"][fits:],
+                             samples["valid"][fits:])
     figures.update(fit_gain=gain, raw_offset_lsb=offset + gain * 512 - 512)
     report(figures)
 

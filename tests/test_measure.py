@@ -8,7 +8,7 @@ from measure.overrange import reference_error
 from measure.power import average_power
 from measure.record import fallback_figures
 from measure.ripple import code_shift
-from measure.testmode import centre_inputs, window_figures, window_targets
+from measure.testmode import FIT_INPUTS, centre_inputs, window_figures, window_targets
 from measure.waveform import MeasureError, read_table
 
 VDD = 1.2
@@ -219,9 +219,24 @@ def test_reference_error_needs_one_reference():
 # TEST MODE
 def test_centre_inputs_invert_the_fit():
     # codes 10 + 0.9 x
-    inputs = centre_inputs(np.array([10 + 0.9 * 256, 10 + 0.9 * 768]))
+    inputs = centre_inputs(10 + 0.9 * np.array(FIT_INPUTS))
     assert inputs[0] == pytest.approx((32 - 10) / 0.9)
     assert inputs[3 * 15 + 1] == pytest.approx((64 * 15 + 32 + 48 - 10) / 0.9)
+
+
+def test_centre_inputs_use_the_end_points():
+    # codes 2 low at the bottom fit point and 2 high at the top one: the end windows move inwards
+    codes = np.array(FIT_INPUTS) + np.array([-2.0, 0.0, 0.0, 2.0])
+    inputs = centre_inputs(codes)
+    assert inputs[3 * 15] < 992 - 1
+    assert inputs[0] > 32 + 1
+    flipped = centre_inputs(np.array(FIT_INPUTS) + np.array([2.0, 0.0, 0.0, -2.0]))
+    assert flipped[3 * 15] > 992 + 1
+
+
+def test_centre_inputs_with_a_missing_fit_code_fails():
+    with pytest.raises(MeasureError):
+        centre_inputs(np.array([100.0, 300.0]))
 
 
 def test_window_figures():
