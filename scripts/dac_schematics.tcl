@@ -5,10 +5,6 @@ cd [file dirname [file dirname [file normalize [info script]]]]
 set unit_side 4.9u          ;# 36.8 fF unit
 set bridge_w 4.9u
 set bridge_l 5.125u
-set top_wire_ff 5           ;# top-plate route and MIM top-plate fringe
-set lsb_wire_ff 6           ;# LSB route, MIM fringe of 32 units, bridge bottom plate
-set bottom_unit_ff 0.9      ;# Metal5 bottom plate of one unit
-set bottom_wire_ff 2        ;# driver to bottom-plate strap
 
 set msb_units {B8 8 B7 4 B6 2 B5 1}
 set lsb_units {B4 16 B3 8 B2 4 B1 2 B0 1}
@@ -33,12 +29,6 @@ proc cmim {out name x y plus minus w l} {
     puts $out "C {sg13g2_pr/cap_cmim.sym} $x $y 0 0 {name=$name\nmodel=cap_cmim\nw=$w\nl=$l\nm=1\nspiceprefix=X\n}"
     label $out $x [expr {$y - 30}] $plus
     label $out $x [expr {$y + 30}] $minus
-}
-
-proc cpara {out name x y net cap_ff} {
-    puts $out "C {sg13g2_pr/cap_cpara.sym} $x $y 0 0 {name=$name\nmodel=cparasitic\nC=${cap_ff}f\nspiceprefix=X\n}"
-    label $out $x [expr {$y - 30}] $net
-    label $out $x [expr {$y + 30}] VSS
 }
 
 proc pins {out x y pins} {
@@ -134,9 +124,6 @@ which keeps the 10 fF sampling switch within the 4 % parasitic budget at ff_hot"
     for {set i 0} {$i < $units} {incr i} {
         cmim $out C${bit}_$i [expr {$i * 80}] $y TOP $bit $unit_side $unit_side
     }
-    cpara $out CW$bit -120 $y $bit [format %.1f [expr {$units * $bottom_unit_ff + $bottom_wire_ff}]]
-    note $out -240 [expr {$y + 40}] "${bottom_unit_ff} fF plate
-per unit + strap"
     incr y 140
 }
 
@@ -150,9 +137,6 @@ foreach {bit units} $lsb_units {
     for {set i 0} {$i < $units} {incr i} {
         cmim $out C${bit}_$i [expr {$i * 80}] $y LSB $bit $unit_side $unit_side
     }
-    cpara $out CW$bit -120 $y $bit [format %.1f [expr {$units * $bottom_unit_ff + $bottom_wire_ff}]]
-    note $out -240 [expr {$y + 40}] "${bottom_unit_ff} fF plate
-per unit + strap"
     incr y 140
 }
 
@@ -160,10 +144,8 @@ note $out 0 [expr {$y - 60}] "Dummy unit on VREF completes the 32 units of the L
 cmim $out CDUMMY 0 $y LSB VREF $unit_side $unit_side
 incr y 140
 
-note $out 0 [expr {$y - 70}] "Wire-load estimates until extraction: TOP ${top_wire_ff} fF for its route and the MIM
-top-plate fringe, LSB ${lsb_wire_ff} fF for its route, 32 fringes and the bridge Metal5 plate"
-cpara $out CWTOP 0 $y TOP $top_wire_ff
-cpara $out CWLSB 160 $y LSB $lsb_wire_ff
+note $out 0 [expr {$y - 70}] "No wire loads here: the array is drawn (layout/sar_dac.tcl), and its extracted netlist
+carries the wiring capacitance"
 close $out
 
 # SAR_DAC

@@ -1,0 +1,378 @@
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sar_dac.tcl
+# Writes build/layout/sar_dac.gds. Units are um on the 5 nm grid.
+
+gds readonly true
+set out_dir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+file mkdir $out_dir
+cellname rename (UNNAMED) sar_dac
+load sar_dac
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc hole {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    erase $layer
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make
+}
+
+# Place a kit device with its lower left corner at x, y.
+proc device {kind name x y args} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::$kind $name {*}$args
+}
+
+# ARRAY GRID
+# Grid columns 0 and 13 and grid rows 0 and 9 hold the dummy ring. Core column c sits in grid column c + 1.
+set unit 4.9
+set bridge_l 5.125
+set pitch_x 8.0
+set pitch_y 7.6
+set plate 6.1                   ;# unit MIM plus 0.6 Metal5 enclosure
+set top_gap 11.4                ;# core top row to the top ring row: bridge taps and TopVia2 landings
+set columns 14
+set rows 10
+
+proc px {g} { global pitch_x; return [expr {$g * $pitch_x}] }
+proc py {q} {
+    global pitch_y top_gap
+    if {$q < 9} { return [expr {$q * $pitch_y}] }
+    return [expr {8 * $pitch_y + $top_gap}]
+}
+
+# Core columns by top-plate net, mirrored about the array centre.
+set column_net {LSBN LSBP TOPP TOPN LSBN LSBP LSBP LSBN TOPN TOPP LSBP LSBN}
+
+# COMMON-CENTROID ASSIGNMENT
+# Slot (c, r) pairs with (11 - c, 7 - r), so every pair of equal units shares the array centre.
+proc place_pair {c r net} {
+    global slot
+    set slot($c,$r) $net
+    set slot([expr {11 - $c}],[expr {7 - $r}]) $net
+}
+
+proc fill_half {primary side} {
+    global slot
+    if {[llength $primary] == 1} {
+        # MSB columns: 8 pairs for 8, 4, 2, 1 units and the bridge
+        set c [lindex $primary 0]
+        foreach r {0 1 2 3 4 5 6} {
+            if {$r % 2 == 0} { set bit 8 } elseif {$r % 4 == 1} { set bit 7 } else { set bit 6 }
+            place_pair $c $r BOT$side$bit
+        }
+        set slot($c,7) BRIDGE
+        set slot([expr {11 - $c}],0) [expr {$side eq "P" ? "BOT32P" : "BOT32N"}]
+        return
+    }
+    # LSB columns: 16 pairs for 16, 8, 4, 2, 1 units and the terminating unit
+    for {set k 0} {$k < 16} {incr k} {
+        set c [lindex $primary [expr {$k / 8}]]
+        set r [expr {$k % 8}]
+        if {$k % 2 == 0} { set bit 4 } elseif {$k % 4 == 1} { set bit 3 } elseif {$k % 8 == 3} { set bit 2 } \
+            elseif {$k == 7} { set bit 1 } else { set bit 0 }
+        place_pair $c $r BOT$side$bit
+    }
+    set slot([lindex $primary 1],7) BOT${side}0
+    set slot([expr {11 - [lindex $primary 1]}],0) VREF
+}
+
+fill_half {2} P
+fill_half {8} N
+fill_half {1 5} P
+fill_half {0 4} N
+
+# CAPACITOR UNITS
+set index 0
+for {set c 0} {$c < 12} {incr c} {
+    for {set r 0} {$r < 8} {incr r} {
+        set x [px [expr {$c + 1}]]
+        set y [py [expr {$r + 1}]]
+        set length [expr {$slot($c,$r) eq "BRIDGE" ? $bridge_l : $unit}]
+        device cap_cmim C[incr index] $x $y w $unit l $length guard 0
+    }
+}
+
+# Dummy ring: its Metal5 plates and TopMetal1 tops are one VSS ring, tied to the Metal4 shield.
+set ring {}
+for {set g 0} {$g < $columns} {incr g} { lappend ring [list $g 0] [list $g 9] }
+for {set q 1} {$q < 9} {incr q} { lappend ring [list 0 $q] [list 13 $q] }
+foreach cell $ring {
+    lassign $cell g q
+    device cap_cmim D[incr index] [px $g] [py $q] w $unit l $unit guard 0
+}
+
+set right [expr {[px 13] + $plate}]
+set top [expr {[py 9] + $plate}]
+rect m5 0 0 $right $plate
+rect m5 0 [py 9] $right $top
+rect m5 0 0 $plate $top
+rect m5 [px 13] 0 $right $top
+rect m6 0.8 0.8 [expr {$right - 0.8}] [expr {$plate - 0.8}]
+rect m6 0.8 [expr {[py 9] + 0.8}] [expr {$right - 0.8}] [expr {$top - 0.8}]
+rect m6 0.8 0.8 [expr {$plate - 0.8}] [expr {$top - 0.8}]
+rect m6 [expr {[px 13] + 0.8}] 0.8 [expr {$right - 0.8}] [expr {$top - 0.8}]
+
+# TopVia1 and Via4 in the ring gaps, clear of the MIM contacts
+for {set g 0} {$g < $columns - 1} {incr g} {
+    set x [expr {[px $g] + $plate + 0.64}]
+    foreach q {0 9} {
+        set y [py $q]
+        rect via5 $x [expr {$y + 1.5}] [expr {$x + 0.62}] [expr {$y + 2.12}]
+        rect via4 [expr {$x + 0.11}] [expr {$y + 4.0}] [expr {$x + 0.51}] [expr {$y + 4.4}]
+    }
+}
+for {set q 0} {$q < 9} {incr q} {
+    set y [expr {[py $q] + $plate + ([py [expr {$q + 1}]] - [py $q] - $plate - 0.62) / 2.0}]
+    foreach g {0 13} {
+        set x [px $g]
+        rect via5 [expr {$x + 1.5}] $y [expr {$x + 2.12}] [expr {$y + 0.62}]
+        rect via4 [expr {$x + 4.0}] [expr {$y + 0.11}] [expr {$x + 4.4}] [expr {$y + 0.51}]
+    }
+}
+
+# SHIELD
+# Metal4 on VSS under the whole array keeps the top-plate strips away from the bottom-plate tracks below.
+rect m4 0 0 $right $top
+
+# BOTTOM-PLATE TAPS AND TRACKS
+# Each unit's plate leaves east through a Metal5 tab, Via4, a Metal4 pad in a shield hole and Via3 to a
+# Metal3 stub, which lands on its net's Metal2 track. Tracks run down under the shield to the buses.
+set track_x0 7.7
+set track_pitch 0.6
+set bottom_nets {BOTP8 BOTP7 BOTP6 BOT32P BOTP4 BOTP3 BOTP2 BOTP1 BOTP0
+    BOTN8 BOTN7 BOTN6 BOT32N BOTN4 BOTN3 BOTN2 BOTN1 BOTN0 VREF}
+set bus_top -2.0
+set bus_pitch 0.8
+foreach net $bottom_nets {
+    set bus_y($net) [expr {$bus_top - $bus_pitch * [lsearch $bottom_nets $net]}]
+}
+set bus_bottom [expr {$bus_top - $bus_pitch * ([llength $bottom_nets] - 1)}]
+set tracks {}
+
+for {set c 0} {$c < 12} {incr c} {
+    set x [px [expr {$c + 1}]]
+    set nets {}
+    for {set r 0} {$r < 8} {incr r} {
+        set net $slot($c,$r)
+        if {$net eq "BRIDGE"} continue
+        if {$net ni $nets} { lappend nets $net }
+        set k [lsearch $nets $net]
+        set y [py [expr {$r + 1}]]
+        set tx [expr {$x + $track_x0 + $track_pitch * $k}]
+        rect m5 [expr {$x + $plate}] [expr {$y + 0.4}] [expr {$x + 7.0}] [expr {$y + 1.0}]
+        hole m4 [expr {$x + 5.85}] [expr {$y - 0.1}] [expr {$x + 8.05}] [expr {$y + 1.5}]
+        rect via4 [expr {$x + 6.45}] [expr {$y + 0.5}] [expr {$x + 6.85}] [expr {$y + 0.9}]
+        rect m4 [expr {$x + 6.45}] [expr {$y + 0.5}] [expr {$x + 7.45}] [expr {$y + 0.9}]
+        rect via3 [expr {$x + 7.05}] [expr {$y + 0.5}] [expr {$x + 7.45}] [expr {$y + 0.9}]
+        rect m3 [expr {$x + 7.05}] [expr {$y + 0.5}] [expr {$tx + 0.3}] [expr {$y + 0.9}]
+        rect via2 $tx [expr {$y + 0.55}] [expr {$tx + 0.3}] [expr {$y + 0.85}]
+        set track_top($c,$net) [expr {$y + 0.85}]
+    }
+    foreach net $nets {
+        set tx [expr {$x + $track_x0 + $track_pitch * [lsearch $nets $net]}]
+        set yb $bus_y($net)
+        rect m2 $tx $yb [expr {$tx + 0.3}] $track_top($c,$net)
+        rect via2 $tx [expr {$yb + 0.05}] [expr {$tx + 0.3}] [expr {$yb + 0.35}]
+        lappend tracks [list $net $tx]
+    }
+}
+
+# TOP-PLATE STRIPS
+# One TopMetal1 strip over each core column joins its MIM contacts and ends in a TopVia2 landing.
+set strip_top [expr {[py 8] + 10.4}]
+for {set c 0} {$c < 12} {incr c} {
+    set x [px [expr {$c + 1}]]
+    rect m6 [expr {$x + 0.8}] [expr {[py 1] + 0.8}] [expr {$x + 5.3}] $strip_top
+    rect via6 [expr {$x + 1.95}] [expr {[py 8] + 8.0}] [expr {$x + 4.15}] [expr {[py 8] + 10.2}]
+}
+
+# Bridge bottom plates: a Metal5 tap from the west edge to TopVia1 under the neighbouring LSB strip
+foreach c {2 8} {
+    set x [px [expr {$c + 1}]]
+    set xl [px $c]
+    set y [py 8]
+    rect m5 $x [expr {$y + 6.0}] [expr {$x + 0.6}] [expr {$y + 7.7}]
+    rect m5 [expr {$xl + 1.5}] [expr {$y + 6.7}] [expr {$x + 0.6}] [expr {$y + 7.7}]
+    rect via5 [expr {$xl + 2.74}] [expr {$y + 6.89}] [expr {$xl + 3.36}] [expr {$y + 7.51}]
+}
+
+# TOP-PLATE CONNECTORS
+# TopMetal2 risers cross the ring; nested TopMetal1 bars join TOPN, TOPP and LSBP, and LSBN runs on TopMetal2.
+set riser_bottom [expr {[py 8] + 8.0}]
+set level(TOPN) [expr {$top + 2.7}]
+set level(TOPP) [expr {$level(TOPN) + 4.4}]
+set level(LSBP) [expr {$level(TOPP) + 4.4}]
+set level(LSBN) [expr {$level(LSBP) + 5.0}]
+foreach net {TOPN TOPP LSBP LSBN} {
+    set xs {}
+    for {set c 0} {$c < 12} {incr c} {
+        if {[lindex $column_net $c] ne $net} continue
+        set x [px [expr {$c + 1}]]
+        lappend xs $x
+        rect m7 [expr {$x + 1.85}] $riser_bottom [expr {$x + 4.25}] [expr {$level($net) + 2.4}]
+        if {$net ne "LSBN"} {
+            rect via6 [expr {$x + 1.95}] [expr {$level($net) + 0.1}] [expr {$x + 4.15}] [expr {$level($net) + 2.3}]
+        }
+    }
+    set x1 [expr {[lindex $xs 0] + 1.85}]
+    set x2 [expr {[lindex $xs end] + 4.25}]
+    set layer [expr {$net eq "LSBN" ? "m7" : "m6"}]
+    rect $layer $x1 $level($net) $x2 [expr {$level($net) + 2.4}]
+    pin $net $layer $x1 $level($net) [expr {$x1 + 2.4}] [expr {$level($net) + 2.4}]
+}
+
+# BUSES
+set bus_left -3.0
+set bus_right [expr {$right + 1.0}]
+foreach net $bottom_nets {
+    rect m3 $bus_left $bus_y($net) $bus_right [expr {$bus_y($net) + 0.4}]
+}
+pin BOT32P m3 $bus_left $bus_y(BOT32P) [expr {$bus_left + 0.4}] [expr {$bus_y(BOT32P) + 0.4}]
+pin BOT32N m3 $bus_left $bus_y(BOT32N) [expr {$bus_left + 0.4}] [expr {$bus_y(BOT32N) + 0.4}]
+
+# DRIVERS
+# Per driver: MN1 (D) and MN2 (EN) in series to VSS, MP1 (D) and MP2 (ENB) in series to VREF.
+# Each device has two 1 um (NMOS) or 2 um (PMOS) fingers, the schematic's total width.
+set drv_pitch 6.0
+set drv_x0 1.0
+set drv_y0 [expr {$bus_bottom - 10.0}]
+set drivers {P8 P7 P6 P5 P4 P3 P2 P1 P0 N0 N1 N2 N3 N4 N5 N6 N7 N8}
+set row_left [expr {$drv_x0 - 4.0}]
+set row_right [expr {$drv_x0 + $drv_pitch * [llength $drivers] + 0.5}]
+
+proc via1_at {x y} { rect via1 $x $y [expr {$x + 0.26}] [expr {$y + 0.26}] }
+
+proc driver {x0 y0 side bit} {
+    set xa [expr {$x0 + 1.5}]
+    set xb [expr {$x0 + 3.3}]
+    set yn [expr {$y0 + 2.1}]
+    set yp [expr {$y0 + 4.96}]
+    set gated [expr {$bit == 5}]
+
+    device sg13_lv_nmos MN1$side$bit [expr {$xa - 0.66}] [expr {$yn - 0.775}] w 1 l 0.13 nf 2 guard 0 topc 1 botc 0
+    device sg13_lv_nmos MN2$side$bit [expr {$xb - 0.66}] [expr {$yn - 0.775}] w 1 l 0.13 nf 2 guard 0 topc 1 botc 0
+    device sg13_lv_pmos MP1$side$bit [expr {$xa - 0.97}] [expr {$yp - 1.275}] w 2 l 0.13 nf 2 guard 0 topc 0 botc 1
+    device sg13_lv_pmos MP2$side$bit [expr {$xb - 0.97}] [expr {$yp - 1.275}] w 2 l 0.13 nf 2 guard 0 topc 0 botc 1
+
+    # series nodes
+    rect m1 [expr {$xa - 0.64}] [expr {$yn - 0.95}] [expr {$xb + 0.64}] [expr {$yn - 0.75}]
+    rect m1 [expr {$xa - 0.64}] [expr {$yp + 1.25}] [expr {$xb + 0.64}] [expr {$yp + 1.45}]
+    foreach xc [list $xa $xb] {
+        foreach dx {-0.51 0.51} {
+            set xs [expr {$xc + $dx}]
+            rect m1 [expr {$xs - 0.13}] [expr {$yn - 0.95}] [expr {$xs + 0.13}] [expr {$yn - 0.4}]
+            rect m1 [expr {$xs - 0.13}] [expr {$yp + 0.9}] [expr {$xs + 0.13}] [expr {$yp + 1.45}]
+        }
+    }
+
+    # The kit device already carries Via1 and Metal2 on every diffusion and gate contact.
+    # D joins the MN1 and MP1 gates and leaves on Metal2
+    rect m1 [expr {$xa - 0.47}] [expr {$yn + 0.52}] [expr {$xa + 0.47}] [expr {$yp - 1.02}]
+    rect m2 [expr {$xa - 0.355}] [expr {$yn + 0.48}] [expr {$xa + 0.355}] [expr {$yp - 0.98}]
+    rect m2 [expr {$x0 + 0.15}] [expr {$y0 + 3.1}] [expr {$xa - 0.3}] [expr {$y0 + 3.4}]
+    rect m2 [expr {$x0 + 0.15}] [expr {$y0 - 1.0}] [expr {$x0 + 0.45}] [expr {$y0 + 3.4}]
+    pin D$side$bit m2 [expr {$x0 + 0.15}] [expr {$y0 - 1.0}] [expr {$x0 + 0.45}] [expr {$y0 - 0.6}]
+
+    # VSS and VREF from the middle diffusions of MN1 and MP1
+    rect m2 [expr {$xa - 0.15}] [expr {$y0 + 0.45}] [expr {$xa + 0.15}] [expr {$yn - 0.3}]
+    via1_at [expr {$xa - 0.13}] [expr {$y0 + 0.5}]
+    rect m2 [expr {$xa - 0.15}] [expr {$yp + 0.7}] [expr {$xa + 0.15}] [expr {$y0 + 7.15}]
+    via1_at [expr {$xa - 0.13}] [expr {$y0 + 6.84}]
+
+    # OUT joins the middle diffusions of MN2 and MP2 on Metal3, clear of the gate contacts
+    rect via2 [expr {$xb - 0.1}] [expr {$yn - 0.3}] [expr {$xb + 0.1}] [expr {$yn - 0.1}]
+    rect via2 [expr {$xb - 0.1}] [expr {$yp + 0.5}] [expr {$xb + 0.1}] [expr {$yp + 0.7}]
+    rect m3 [expr {$xb - 0.15}] [expr {$yn - 0.35}] [expr {$xb + 0.15}] [expr {$y0 + 8.45}]
+
+    # EN and ENB gates, tied to VREF and VSS unless gated
+    rect m1 [expr {$xb - 0.47}] [expr {$yn + 0.52}] [expr {$x0 + 4.6}] [expr {$yn + 0.73}]
+    rect m2 [expr {$xb - 0.355}] [expr {$yn + 0.48}] [expr {$xb + 0.355}] [expr {$yn + 0.77}]
+    rect m1 [expr {$xb - 0.47}] [expr {$yp - 1.23}] [expr {$xb + 0.47}] [expr {$yp - 1.02}]
+    rect m2 [expr {$xb - 0.355}] [expr {$yp - 1.27}] [expr {$x0 + 5.25}] [expr {$yp - 0.98}]
+    if {$gated} {
+        rect m1 [expr {$x0 + 4.3}] [expr {$yn + 0.4}] [expr {$x0 + 4.7}] [expr {$yn + 0.85}]
+        via1_at [expr {$x0 + 4.37}] [expr {$yn + 0.5}]
+        rect m2 [expr {$x0 + 4.35}] [expr {$y0 - 2.6}] [expr {$x0 + 4.65}] [expr {$yn + 0.81}]
+        rect m2 [expr {$x0 + 4.95}] [expr {$y0 - 3.4}] [expr {$x0 + 5.25}] [expr {$yp - 0.98}]
+    } else {
+        rect m1 [expr {$x0 + 4.3}] [expr {$yn + 0.52}] [expr {$x0 + 4.6}] [expr {$y0 + 7.0}]
+        rect m2 [expr {$x0 + 4.95}] [expr {$y0 + 0.45}] [expr {$x0 + 5.25}] [expr {$yp - 0.98}]
+        via1_at [expr {$x0 + 4.97}] [expr {$y0 + 0.5}]
+    }
+}
+
+set i 0
+foreach name $drivers {
+    set side [string index $name 0]
+    set bit [string index $name 1]
+    set x0 [expr {$drv_x0 + $drv_pitch * $i}]
+    driver $x0 $drv_y0 $side $bit
+    set net [expr {$bit == 5 ? "BOT32$side" : "BOT$side$bit"}]
+    set xd [expr {$x0 + 3.15}]
+    foreach track $tracks {
+        lassign $track tnet tx
+        if {$tnet eq $net && abs($tx - ($xd + 0.55)) < 0.7} { error "driver $name lands on a track of $net" }
+    }
+    rect m3 [expr {$xd - 0.05}] [expr {$drv_y0 + 8.05}] [expr {$xd + 0.95}] [expr {$drv_y0 + 8.45}]
+    rect via3 [expr {$xd + 0.55}] [expr {$drv_y0 + 8.05}] [expr {$xd + 0.95}] [expr {$drv_y0 + 8.45}]
+    rect m4 [expr {$xd + 0.55}] [expr {$drv_y0 + 8.05}] [expr {$xd + 0.95}] [expr {$bus_y($net) + 0.4}]
+    rect via3 [expr {$xd + 0.55}] $bus_y($net) [expr {$xd + 0.95}] [expr {$bus_y($net) + 0.4}]
+    set gate_x($name) $x0
+    incr i
+}
+
+# Rails with their substrate and n-well ties
+rect psd $row_left $drv_y0 $row_right [expr {$drv_y0 + 0.5}]
+rect psc [expr {$row_left + 0.1}] [expr {$drv_y0 + 0.1}] [expr {$row_right - 0.1}] [expr {$drv_y0 + 0.4}]
+rect m1 $row_left $drv_y0 $row_right [expr {$drv_y0 + 0.8}]
+rect nwell [expr {$row_left - 0.3}] [expr {$drv_y0 + 3.6}] [expr {$row_right + 0.3}] [expr {$drv_y0 + 7.9}]
+rect nsd $row_left [expr {$drv_y0 + 7.1}] $row_right [expr {$drv_y0 + 7.6}]
+rect nsc [expr {$row_left + 0.1}] [expr {$drv_y0 + 7.2}] [expr {$row_right - 0.1}] [expr {$drv_y0 + 7.5}]
+rect m1 $row_left [expr {$drv_y0 + 6.8}] $row_right [expr {$drv_y0 + 7.6}]
+pin VSS m1 $row_left $drv_y0 [expr {$row_left + 0.5}] [expr {$drv_y0 + 0.8}]
+pin VREF m1 $row_left [expr {$drv_y0 + 6.8}] [expr {$row_left + 0.5}] [expr {$drv_y0 + 7.6}]
+
+# Gate enables of the weight-32 drivers
+foreach {net dx y} [list EN32 4.35 [expr {$drv_y0 - 2.6}] EN32B 4.95 [expr {$drv_y0 - 3.4}]] {
+    set x1 [expr {$gate_x(P5) + $dx}]
+    set x2 [expr {$gate_x(N5) + $dx + 0.3}]
+    rect m3 $x1 $y $x2 [expr {$y + 0.4}]
+    rect via2 $x1 [expr {$y + 0.05}] [expr {$x1 + 0.3}] [expr {$y + 0.35}]
+    rect via2 [expr {$x2 - 0.3}] [expr {$y + 0.05}] $x2 [expr {$y + 0.35}]
+    pin $net m3 [expr {$x1 + 0.5}] $y [expr {$x1 + 0.9}] [expr {$y + 0.4}]
+}
+
+# Supply risers at the west end: VREF to its bus, VSS to the shield
+set xv [expr {$row_left + 0.3}]
+set yr [expr {$drv_y0 + 6.84}]
+rect via1 $xv $yr [expr {$xv + 0.3}] [expr {$yr + 0.3}]
+rect m2 $xv $yr [expr {$xv + 0.9}] [expr {$yr + 0.3}]
+rect via2 [expr {$xv + 0.6}] $yr [expr {$xv + 0.9}] [expr {$yr + 0.3}]
+rect m3 [expr {$xv + 0.6}] [expr {$yr - 0.05}] [expr {$xv + 1.5}] [expr {$yr + 0.35}]
+rect via3 [expr {$xv + 1.1}] [expr {$yr - 0.05}] [expr {$xv + 1.5}] [expr {$yr + 0.35}]
+rect m4 [expr {$xv + 1.1}] [expr {$yr - 0.05}] [expr {$xv + 1.5}] [expr {$bus_y(VREF) + 0.4}]
+rect via3 [expr {$xv + 1.1}] $bus_y(VREF) [expr {$xv + 1.5}] [expr {$bus_y(VREF) + 0.4}]
+
+set xs [expr {$row_left - 2.5}]
+set ys [expr {$drv_y0 + 0.45}]
+rect m1 $xs $drv_y0 $row_left [expr {$drv_y0 + 0.8}]
+rect via1 $xs $ys [expr {$xs + 0.3}] [expr {$ys + 0.3}]
+rect m2 $xs $ys [expr {$xs + 0.9}] [expr {$ys + 0.3}]
+rect via2 [expr {$xs + 0.6}] $ys [expr {$xs + 0.9}] [expr {$ys + 0.3}]
+rect m3 [expr {$xs + 0.6}] [expr {$ys - 0.05}] [expr {$xs + 1.5}] [expr {$ys + 0.35}]
+rect via3 [expr {$xs + 1.1}] [expr {$ys - 0.05}] [expr {$xs + 1.5}] [expr {$ys + 0.35}]
+rect m4 [expr {$xs + 1.1}] [expr {$ys - 0.05}] [expr {$xs + 1.5}] 1.0
+rect m4 [expr {$xs + 1.1}] 0.5 1.0 1.0
+
+# OUTPUT
+select top cell
+gds write $out_dir/sar_dac.gds
+quit -noprompt
