@@ -33,7 +33,7 @@ proc device {kind name x y args} {
 # ARRAY GRID
 # Grid columns 0 and 13 and grid rows 0 and 9 hold the dummy ring. Core column c sits in grid column c + 1.
 set unit 4.9
-set bridge_l 5.125
+set bridge_l 5.405               ;# sized on the first extraction, with its LSB node parasitics
 set pitch_x 8.0
 set pitch_y 7.6
 set plate 6.1                   ;# unit MIM plus 0.6 Metal5 enclosure
@@ -49,7 +49,9 @@ proc py {q} {
 }
 
 # Core columns by top-plate net, mirrored about the array centre.
-set column_net {LSBN LSBP TOPP TOPN LSBN LSBP LSBP LSBN TOPN TOPP LSBP LSBN}
+# Each top-plate column has an LSB column of its own side on one flank and of the other side on the
+# other, so the wiring coupling from top plate to LSB node cancels between the two sides.
+set column_net {LSBP LSBN TOPP LSBP TOPN LSBN LSBN TOPN LSBP TOPP LSBN LSBP}
 
 # COMMON-CENTROID ASSIGNMENT
 # Slot (c, r) pairs with (11 - c, 7 - r), so every pair of equal units shares the array centre.
@@ -84,10 +86,10 @@ proc fill_half {primary side} {
     set slot([expr {11 - [lindex $primary 1]}],0) VREF
 }
 
-fill_half {2} P
-fill_half {8} N
-fill_half {1 5} P
-fill_half {0 4} N
+fill_half {9} P
+fill_half {7} N
+fill_half {0 3} P
+fill_half {1 5} N
 
 # CAPACITOR UNITS
 set index 0
@@ -141,6 +143,8 @@ for {set q 0} {$q < 9} {incr q} {
 # SHIELD
 # Metal4 on VSS under the whole array keeps the top-plate strips away from the bottom-plate tracks below.
 rect m4 0 0 $right $top
+# No bottom-plate line runs under the top gap, so it stays open to keep the risers' load low.
+hole m4 [expr {$plate + 0.6}] [expr {[py 8] + $plate}] [expr {[px 13] - 0.6}] [py 9]
 
 # BOTTOM-PLATE TAPS AND TRACKS
 # Each unit's plate leaves east through a Metal5 tab, Via4, a Metal4 pad in a shield hole and Via3 to a
@@ -195,7 +199,7 @@ for {set c 0} {$c < 12} {incr c} {
 }
 
 # Bridge bottom plates: a Metal5 tap from the west edge to TopVia1 under the neighbouring LSB strip
-foreach c {2 8} {
+foreach c {9 7} {
     set x [px [expr {$c + 1}]]
     set xl [px $c]
     set y [py 8]
@@ -209,21 +213,21 @@ foreach c {2 8} {
 set riser_bottom [expr {[py 8] + 8.0}]
 set level(TOPN) [expr {$top + 2.7}]
 set level(TOPP) [expr {$level(TOPN) + 4.4}]
-set level(LSBP) [expr {$level(TOPP) + 4.4}]
+set level(LSBP) [expr {$level(TOPP) + 12.0}]
 set level(LSBN) [expr {$level(LSBP) + 5.0}]
+# TOPN runs one column past its risers, so each top-plate bar crosses two LSB risers of either side.
+array set span {TOPN {3 8} TOPP {2 9} LSBP {0 11} LSBN {1 10}}
 foreach net {TOPN TOPP LSBP LSBN} {
-    set xs {}
     for {set c 0} {$c < 12} {incr c} {
         if {[lindex $column_net $c] ne $net} continue
         set x [px [expr {$c + 1}]]
-        lappend xs $x
         rect m7 [expr {$x + 1.85}] $riser_bottom [expr {$x + 4.25}] [expr {$level($net) + 2.4}]
         if {$net ne "LSBN"} {
             rect via6 [expr {$x + 1.95}] [expr {$level($net) + 0.1}] [expr {$x + 4.15}] [expr {$level($net) + 2.3}]
         }
     }
-    set x1 [expr {[lindex $xs 0] + 1.85}]
-    set x2 [expr {[lindex $xs end] + 4.25}]
+    set x1 [expr {[px [expr {[lindex $span($net) 0] + 1}]] + 1.85}]
+    set x2 [expr {[px [expr {[lindex $span($net) 1] + 1}]] + 4.25}]
     set layer [expr {$net eq "LSBN" ? "m7" : "m6"}]
     rect $layer $x1 $level($net) $x2 [expr {$level($net) + 2.4}]
     pin $net $layer $x1 $level($net) [expr {$x1 + 2.4}] [expr {$level($net) + 2.4}]
@@ -316,15 +320,22 @@ foreach name $drivers {
     set x0 [expr {$drv_x0 + $drv_pitch * $i}]
     driver $x0 $drv_y0 $side $bit
     set net [expr {$bit == 5 ? "BOT32$side" : "BOT$side$bit"}]
+    # The drop to the bus takes the first place clear of that bus's own track landings.
     set xd [expr {$x0 + 3.15}]
-    foreach track $tracks {
-        lassign $track tnet tx
-        if {$tnet eq $net && abs($tx - ($xd + 0.55)) < 0.7} { error "driver $name lands on a track of $net" }
+    set xm {}
+    foreach offset {0.55 1.75} {
+        set clear 1
+        foreach track $tracks {
+            lassign $track tnet tx
+            if {$tnet eq $net && abs($tx - ($xd + $offset)) < 0.7} { set clear 0 }
+        }
+        if {$clear} { set xm [expr {$xd + $offset}]; break }
     }
-    rect m3 [expr {$xd - 0.05}] [expr {$drv_y0 + 8.05}] [expr {$xd + 0.95}] [expr {$drv_y0 + 8.45}]
-    rect via3 [expr {$xd + 0.55}] [expr {$drv_y0 + 8.05}] [expr {$xd + 0.95}] [expr {$drv_y0 + 8.45}]
-    rect m4 [expr {$xd + 0.55}] [expr {$drv_y0 + 8.05}] [expr {$xd + 0.95}] [expr {$bus_y($net) + 0.4}]
-    rect via3 [expr {$xd + 0.55}] $bus_y($net) [expr {$xd + 0.95}] [expr {$bus_y($net) + 0.4}]
+    if {$xm eq ""} { error "driver $name finds no drop clear of the tracks of $net" }
+    rect m3 [expr {$xd - 0.05}] [expr {$drv_y0 + 8.05}] [expr {$xm + 0.4}] [expr {$drv_y0 + 8.45}]
+    rect via3 $xm [expr {$drv_y0 + 8.05}] [expr {$xm + 0.4}] [expr {$drv_y0 + 8.45}]
+    rect m4 $xm [expr {$drv_y0 + 8.05}] [expr {$xm + 0.4}] [expr {$bus_y($net) + 0.4}]
+    rect via3 $xm $bus_y($net) [expr {$xm + 0.4}] [expr {$bus_y($net) + 0.4}]
     set gate_x($name) $x0
     incr i
 }
