@@ -4,12 +4,16 @@ override PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# the Python that carries the klayout module
+PYTHON_EXE ?= python3
+export PYTHON_EXE
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists cosim stimuli record test clean
+.PHONY: all netlists cosim stimuli layout kit-rules record test clean
 
-all: netlists cosim stimuli
+all: netlists cosim stimuli layout
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -42,9 +46,30 @@ stimuli: $(STIMULI:%=build/stimuli/%.spice)
 
 build/stimuli/testmode.spice: PERIOD := 500e-9
 
+stimuli: build/stimuli/dac_transfer.spice
+
+build/stimuli/dac_transfer.spice: scripts/dac_transfer_stimulus.py measure/dac_transfer.py
+	mkdir -p build/stimuli
+	python3 scripts/dac_transfer_stimulus.py $@
+
 build/stimuli/%.spice: tests/cases/%.txt scripts/stimulus.py
 	mkdir -p build/stimuli
 	python3 scripts/stimulus.py $< $@ --period $(or $(PERIOD),1e-6)
+
+# LAYOUT
+layout: build/layout/sar_dac.gds
+
+build/layout/sar_dac.gds: layout/sar_dac.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sar_dac.tcl > build/layout/magic.log 2>&1
+	test -s $@
+
+# LU.b and the wide-metal spacing rules, measured by the project's own script
+kit-rules: build/layout/sar_dac.gds
+	$(PYTHON_EXE) measure/kit_rules.py $<
+
+doc/sar_dac.png: build/layout/sar_dac.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 # MAIN JOB
 # the 24-sample record at tt, printed sample by sample
@@ -55,6 +80,8 @@ record: all
 # CHECKS
 test: all
 	python3 -m pytest -q tests
+	$(PYTHON_EXE) measure/kit_rules.py build/layout/sar_dac.gds
+	signoff run signoff/dac.toml
 	signoff run signoff/adc.toml
 
 clean:

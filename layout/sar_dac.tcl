@@ -33,7 +33,7 @@ proc device {kind name x y args} {
 # ARRAY GRID
 # Grid columns 0 and 13 and grid rows 0 and 9 hold the dummy ring. Core column c sits in grid column c + 1.
 set unit 4.9
-set bridge_l 5.405               ;# sized on the first extraction, with its LSB node parasitics
+set bridge_l 5.395               ;# sized on the first extraction, with its LSB node parasitics
 set pitch_x 8.0
 set pitch_y 7.6
 set plate 6.1                   ;# unit MIM plus 0.6 Metal5 enclosure

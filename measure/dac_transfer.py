@@ -84,8 +84,8 @@ def transfer_figures(table):
     ideal = np.array([step for _, _, step in states()], dtype=float)
     measured_lsb = measured / lsb
     offset, gain = best_fit(ideal, measured_lsb)
-    if gain <= 0:
-        raise MeasureError(f"steps run against their codes (gain {gain:.3g})")
+    if not 0.5 < gain < 1.5:
+        raise MeasureError(f"steps do not follow their codes (gain {gain:.3g})")
     residual = (measured_lsb - (offset + gain * ideal)) / gain
     figures = {"code_error_lsb": float(np.max(np.abs(residual))), "gain": gain, "offset_lsb": offset}
 

@@ -4,7 +4,7 @@ cd [file dirname [file dirname [file normalize [info script]]]]
 # SIZES
 set unit_side 4.9u          ;# 36.8 fF unit
 set bridge_w 4.9u
-set bridge_l 5.405u
+set bridge_l 5.395u
 
 set msb_units {B8 8 B7 4 B6 2 B5 1}
 set lsb_units {B4 16 B3 8 B2 4 B1 2 B0 1}

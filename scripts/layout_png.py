@@ -27,4 +27,4 @@ for index in layout.layer_indexes():
     props.dither_pattern = 5
     view.insert_layer(view.end_layers(), props)
 view.zoom_fit()
-view.save_image(png, 900, 1000)
+view.save_image(png, 640, 720)
