@@ -112,3 +112,61 @@ Capacitor array, drivers and switches
 * **A wrong preset leaks the held sample.** With both plates at 0.5 V, a preset of 256 + 32 takes the P plate
   to -0.01 V, and the off NMOS of the sampling switch leaks about 15 nA at ff_hot. The ``dac_settle`` bench now
   measures the preset after sampling the input of window 9, where that preset occurs, and prints the leakage.
+
+Layout
+------
+
+sar_dac is drawn by ``layout/sar_dac.tcl`` (``make layout``, about 5 s of Magic) on a 12 x 8 core of units with a
+ring of VSS dummies, shown in ``doc/sar_dac.png``. Each core column carries one top-plate net on a TopMetal1
+strip, and every unit pairs with the unit mirrored through the array centre. Bottom plates leave through Metal5
+tabs into Metal2 tracks under a VSS Metal4 shield, and the tracks reach Metal3 buses above the row of 18 drivers.
+The figures below come from ``signoff run -j 2 signoff/dac.toml`` on commit 0053373 (extracted layout) unless
+another run is named.
+
+* **Estimated wire loads cannot be matched.** The schematic's cparasitic elements have no layout device, so LVS
+  cannot pass with them, and the extracted netlist already carries the wiring. The generator
+  ``scripts/dac_schematics.tcl`` no longer writes them. Schematic runs of sar_dac are now without wire loads
+  until a configuration takes the layout.
+* **The kit's MOS devices already carry Via1 and Metal2.** The first driver put its own Via1 on the diffusion and
+  gate contacts and ran OUT on Metal2 between the gate contacts, which gave V1.a, V1.b, M2.b and M2.d errors in
+  the kit's deck. The driver now joins the device's own Metal2, covers each pair of gate contacts with Metal2 to
+  reach the minimum area, and runs OUT on Metal3. The n-well now overlaps the ends of the tap row by 0.3 um
+  (NW.e).
+* **Top plate to LSB node coupling of 8 to 12 fF.** The first floorplan placed each top-plate column beside an LSB
+  column of its own side and stacked the TopMetal1 connector bars 2 um apart. The extraction gave 11.9 fF (P) and
+  7.6 fF (N) from top plate to LSB node beside a 38 fF bridge, and dac_transfer read 3.5 to 4.1 LSB. Such wiring
+  does not follow the MIM corners, so trimming the bridge alone would leave about 2 % of LSB-array weight error at
+  ff_hot. The columns are now ordered so that each top-plate column has an LSB column of its own side on one
+  flank and one of the other side on the other. The LSB bars sit 12 um above the top-plate bars, and every
+  top-plate bar crosses two LSB risers of each side. The same-side couplings (7.9 and 7.6 fF) are now balanced by
+  the cross-side ones (7.1 and 6.6 fF), whose effect on the differential step has the opposite sign.
+* **Single-plate weights misread the LSB array.** Measured on one plate, the LSB-array weight read 14 % high,
+  because the other side's LSB node couples to that plate too. The comparator sees the difference, so
+  ``measure/dac_transfer.py`` takes every weight from the differential step. On the first balanced extraction it
+  read -4.1 % (P) and -5.3 % (N) at tt.
+* **Bridge re-sized from the extraction.** The extracted LSB node carries 41 fF (P) and 30 fF (N) to VSS, 9.8 fF to
+  the other LSB node and about 21 fF to its own bottom plates, against the 6 fF estimate. From the first
+  balanced extraction the bridge went from 4.9 x 5.125 um to 4.9 x 5.39 um, and then to 5.395 um to centre the
+  corners (ss_cold reads highest, ff_hot lowest). The LSB-array weight now reads +0.71 / -0.39 % at tt,
+  +1.18 / +0.16 % at ss_cold and +0.16 / -1.06 % at ff_hot (P / N), against the project row of +-1.5 %. The
+  margin at ss_cold is 0.3 %.
+* **Top-plate parasitics above the 4 % budget (unmet).** With the sampling switches and one comparator input
+  device on each plate, the share of the top plate that does not follow a reference step is 4.56 / 4.42 % at tt,
+  4.20 / 4.07 % at ss_cold and 5.00 / 4.84 % at ff_hot (P / N). The layout puts 13.8 fF (P) and 13.0 fF (N) from
+  top plate to VSS, against the 5 fF estimate, mostly from the strips and risers over the shield and the ring.
+  This is not fixed yet. The top-plate total is about 640 fF, taken from the MSB unit share (5.76 % at tt) and
+  the 36.8 fF of a unit. The gain of the steps is 0.923 at tt, 0.929 at ss_cold and 0.916 at ff_hot, which
+  leaves less headroom for a full-scale input than the schematic did.
+* **A driver's bus drop landed on a track.** The Metal4 drop of the P2 driver fell on the Via2 landing of a
+  BOTP2 track at its own bus. The script now takes the first of two places that is clear of that bus's tracks,
+  and stops with an error if neither is.
+* **Plates below ground in the transfer bench.** A preset of k = 15 lowers one plate by 0.94 V, so the bench
+  samples 0.95 V on both plates through the sampling switches. The lowest LSB node in the run is 0.54 V.
+
+The dac_transfer bench (``benches/dac_transfer.sp``, 1.6 us, 49 states) reads 0.43 LSB at tt, 0.39 LSB at
+ss_cold and 0.49 LSB at ff_hot. Its ngspice analysis time from ``rusage`` is 18.3, 17.1 and 17.2 s of one
+thread, with about 4600 accepted and 1100 rejected time points. In the same run the kit's KLayout deck took 11 s
+and found no error, LVS and extraction took about 1 s each, and the planted fault
+``tests/faults/dac_unit_wrong_bit.patch`` failed LVS on the unit counts of XCB4 and XCB3.
+``make kit-rules`` reports no LU.b and no wide-metal spacing violation on the built GDS. Mismatch of the weights
+has not been run yet.
