@@ -165,8 +165,8 @@ another run is named.
 
 The dac_transfer bench (``benches/dac_transfer.sp``, 1.6 us, 49 states) reads 0.43 LSB at tt, 0.39 LSB at
 ss_cold and 0.49 LSB at ff_hot. Its ngspice analysis time from ``rusage`` is 18.3, 17.1 and 17.2 s of one
-thread, with about 4600 accepted and 1100 rejected time points. In the same run the kit's KLayout deck took 31 s on
-one thread (11 s in an earlier run with no simulation beside it) and found no error, LVS and extraction took about 1 s each, and the planted fault
+thread, with about 4600 accepted and 1100 rejected time points. In the same run the kit's KLayout deck took 31 s
+(11 s in an earlier run with no simulation beside it) and found no error, LVS and extraction took about 1 s each, and the planted fault
 ``tests/faults/dac_unit_wrong_bit.patch`` failed LVS on the unit counts of XCB4 and XCB3.
 ``make kit-rules`` reports no LU.b and no wide-metal spacing violation on the built GDS. Mismatch of the weights
 has not been run yet.
