@@ -8,6 +8,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # the Python that carries the klayout module
 PYTHON_EXE ?= python3
 export PYTHON_EXE
+# one ngspice thread per core
+JOBS ?= $(shell nproc)
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
@@ -41,7 +43,7 @@ build/cosim/sar_cosim.so: rtl/sar_logic.sv rtl/sar_cosim.sv
 	printf 'VL_DATA(16,status,14,0)\nVL_DATA(,control,20,0)\n' | diff - <(grep -v '^/\*' build/cosim/sar_cosim_obj_dir/outputs.h)
 
 # BENCH STIMULI
-STIMULI := ramp record ripple overrange testmode ends
+STIMULI := ramp record ripple overrange testmode ends fullscale
 stimuli: $(STIMULI:%=build/stimuli/%.spice)
 
 build/stimuli/testmode.spice: PERIOD := 500e-9
@@ -81,8 +83,8 @@ record: all
 test: all
 	python3 -m pytest -q tests
 	$(PYTHON_EXE) measure/kit_rules.py build/layout/sar_dac.gds
-	signoff run signoff/dac.toml
-	signoff run signoff/adc.toml
+	signoff run -j $(JOBS) signoff/dac.toml
+	signoff run -j $(JOBS) signoff/adc.toml
 
 clean:
 	rm -rf build

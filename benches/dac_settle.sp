@@ -32,12 +32,12 @@ XBSWB enb swb_in vdd 0 sg13g2_buf_1
 XBE32 en32 e32_in vdd 0 sg13g2_buf_1
 XBE32B en32b e32b_in vdd 0 sg13g2_buf_1
 
-XSWTP topp inp en enb vdd 0 sar_sw
-XSWTN topn inn en enb vdd 0 sar_sw
-XSWLP lsbp vref en enb vdd 0 sar_sw
-XSWLN lsbn vref en enb vdd 0 sar_sw
-XSWBP bot32p inp en enb vdd 0 sar_sw
-XSWBN bot32n inn en enb vdd 0 sar_sw
+XSWTP topp inp en enb vref vdd 0 sar_sw
+XSWTN topn inn en enb vref vdd 0 sar_sw
+XSWLP lsbp vref en enb vref vdd 0 sar_sw
+XSWLN lsbn vref en enb vref vdd 0 sar_sw
+XSWBP bot32p inp en enb vref vdd 0 sar_sw
+XSWBN bot32n inn en enb vref vdd 0 sar_sw
 
 * DRIVER CONTROLS
 * Each capacitor steps alone for 40 ns every 80 ns, P side from 100 ns, N side from 820 ns.

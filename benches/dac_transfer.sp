@@ -21,12 +21,12 @@ RSW sw_src en 50
 RSWB swb_src enb 50
 RE32 e32_src en32 50
 RE32B e32b_src en32b 50
-XSWTP topp inp en enb vdd 0 sar_sw
-XSWTN topn inn en enb vdd 0 sar_sw
-XSWLP lsbp vref en enb vdd 0 sar_sw
-XSWLN lsbn vref en enb vdd 0 sar_sw
-XSWBP bot32p inp en enb vdd 0 sar_sw
-XSWBN bot32n inn en enb vdd 0 sar_sw
+XSWTP topp inp en enb vref vdd 0 sar_sw
+XSWTN topn inn en enb vref vdd 0 sar_sw
+XSWLP lsbp vref en enb vref vdd 0 sar_sw
+XSWLN lsbn vref en enb vref vdd 0 sar_sw
+XSWBP bot32p inp en enb vref vdd 0 sar_sw
+XSWBN bot32n inn en enb vref vdd 0 sar_sw
 
 * DRIVER INPUTS
 RP8 dp8_src dp8 50

@@ -7,30 +7,32 @@ VEN en_src 0 {vdd}
 REN en_src en 50
 VENB enb_src 0 0
 RENB enb_src enb 50
+VREF ref_src 0 {vref}
+RREF ref_src ref 50
 
 * ON SWITCH
 * VSENSE drops 1 mV across the switch, so its current gives the resistance directly.
 VA a 0 0.5
 VSENSE a b 1m
-XON b a en enb vdd 0 sar_sw
+XON b a en enb ref vdd 0 sar_sw
 
 * OFF SWITCH, A SIDE
 VC c 0 dc 0.5 ac 1
 VD d 0 0.5
-XOFF c d enb en vdd 0 sar_sw
+XOFF c d enb en ref vdd 0 sar_sw
 
 * OFF SWITCH LEAKAGE
 * Plate at its lowest sampled level (VREF/16 from the weight-32 sampling), input at 1.0 V.
 VL leak 0 62.5m
 VLB leak_in 0 1.0
-XLEAK leak leak_in enb en vdd 0 sar_sw
+XLEAK leak leak_in enb en ref vdd 0 sar_sw
 
 * HOLD ISOLATION
 * The same plate level against an input at the bottom of the range: the difference is what an input that
 * moves during the conversion adds to the held charge.
 VL2 leak2 0 62.5m
 VLB2 leak_in2 0 10m
-XLEAK2 leak2 leak_in2 enb en vdd 0 sar_sw
+XLEAK2 leak2 leak_in2 enb en ref vdd 0 sar_sw
 
 .control
 set num_threads=1

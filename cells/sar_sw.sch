@@ -7,13 +7,14 @@ E {}
 T {A is the array side and sits on the shared centre drain of the
 two-finger devices, which halves the junction area on the top plate.} -220 -250 0 0 0.3 0.3 {}
 T {NMOS pair in series, 9u/2 fingers each: off, the middle node
-is held at VSS, so the plate sees only its own voltage across
-MN1 and no longer leaks towards an input that moves during the
-conversion (a single 8u device at ff_hot leaked 7.4 nA more
+is held at REF (VREF), so MN1 has its gate at least one plate
+voltage below its source and no longer leaks towards an input
+that moves during the conversion (a single 8u device at ff_hot leaked 7.4 nA more
 into a 46 mV plate at 1.0 V input than at 10 mV). With the 12u PMOS, 9.7 kOhm worst near 0.57 V at
 ss_cold.} -220 80 0 0 0.2 0.2 {}
 T {0.5u: only holds the middle node
-while both series devices are off} 280 80 0 0 0.2 0.2 {}
+at REF while both series devices are off;
+REF stays below VDD, so it is off in track} 280 80 0 0 0.2 0.2 {}
 T {12u/2 fingers: carries the upper half of the
 range and makes up for the series NMOS pair
 in the mid-range; PMOS width costs no leakage
@@ -22,8 +23,9 @@ C {iopin.sym} -300 -150 0 1 {name=p1 lab=A}
 C {iopin.sym} -300 -120 0 1 {name=p2 lab=B}
 C {ipin.sym} -300 -90 0 0 {name=p3 lab=EN}
 C {ipin.sym} -300 -60 0 0 {name=p4 lab=ENB}
-C {iopin.sym} -300 -30 0 1 {name=p5 lab=VDD}
-C {iopin.sym} -300 0 0 1 {name=p6 lab=VSS}
+C {iopin.sym} -300 -30 0 1 {name=p7 lab=REF}
+C {iopin.sym} -300 0 0 1 {name=p5 lab=VDD}
+C {iopin.sym} -300 30 0 1 {name=p6 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1
 l=0.13u
 w=9u
@@ -48,18 +50,18 @@ C {lab_pin.sym} 20 120 0 1 {name=l5 lab=MID}
 C {lab_pin.sym} -20 150 0 0 {name=l6 lab=EN}
 C {lab_pin.sym} 20 180 0 1 {name=l7 lab=B}
 C {lab_pin.sym} 20 150 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MD
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MD
 l=0.13u
 w=0.5u
 ng=1
 m=1
-model=sg13_lv_nmos
+model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 320 -30 0 1 {name=l9 lab=MID}
-C {lab_pin.sym} 280 0 0 0 {name=l10 lab=ENB}
-C {lab_pin.sym} 320 30 0 1 {name=l11 lab=VSS}
-C {lab_pin.sym} 320 0 0 1 {name=l12 lab=VSS}
+C {lab_pin.sym} 320 -30 0 1 {name=l9 lab=REF}
+C {lab_pin.sym} 280 0 0 0 {name=l10 lab=EN}
+C {lab_pin.sym} 320 30 0 1 {name=l11 lab=MID}
+C {lab_pin.sym} 320 0 0 1 {name=l12 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MP
 l=0.13u
 w=12u

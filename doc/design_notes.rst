@@ -113,6 +113,35 @@ Capacitor array, drivers and switches
   to -0.01 V, and the off NMOS of the sampling switch leaks about 15 nA at ff_hot. The ``dac_settle`` bench now
   measures the preset after sampling the input of window 9, where that preset occurs, and prints the leakage.
 
+* **An input that moves during the conversion shifted the held sample.** The ends bench (TM=00, three
+  samples at a time near code 12 and near code 1010) read 1.48 LSB at ff_hot on commit 7688745. Runs of its
+  first four samples showed that the third sample of a group read 15 where 13 was due, and 13 when the
+  input stayed put after its sampling edge, so the next input, which arrives 20 ns after the edge, was
+  leaking into the held plate. The off 8 um NMOS of the sampling switch conducts at ff_hot with its gate at
+  0 V whenever either of its terminals sits near ground, and the plates sit near ground at the end of every
+  conversion. In the switch bench, its leakage into a 46 mV plate changed by 7.4 nA between a 10 mV and a
+  1.0 V input, and a held 10 mV plate moved 5.7 mV in 185 ns when the input stepped to 0.99 V. The
+  lowest top-plate voltage (-26 mV just after the sampling edge) is charge injection, and it does not move
+  the code by itself. Two fixes were tried:
+
+  - A thick-oxide NMOS (sg13_hv_nmos, 8 um / 0.45 um) cut the leakage change to 0.04 nA, but the switch
+    then reached 837 kOhm near mid-range at ss_cold, where neither half conducts.
+  - Two series NMOS with their middle node held at VSS while off keep the plate's leakage a function of the
+    plate voltage alone: 0.012 nA of change at ff_hot (``sw_ron`` prints it as ``leak_swing_na``, project
+    row ``hold_isolation``). The plate-side device then leaks towards ground with Vgs = 0, about 3.6 nA at
+    46 mV and 10.7 nA at 0.5 V at ff_hot, the same for both plates at the end of a search. The ends bench
+    with this switch (8 um pair, 12 um PMOS) read 0.03 LSB at ff_hot. The pair is 9 um each and the PMOS
+    12 um, which brings the worst on-resistance at ss_cold back to 9.7 kOhm; the switch adds 12.1 fF on the
+    plate against 9.9 fF.
+
+* **Test-mode windows followed a gain trend.** At tt the TM=10 centres read 30, 30, 31, 31 for windows 0 to
+  3 and 33, 33, 34, 35 for windows 12 to 15 against the line through the TM=01 codes of inputs 256 and 768.
+  TM=01 conversions of those same centre inputs read -2, -2, -1, -1 and +1, +1, +2, +3 codes off that
+  line (testmode deck with every case line in TM=01, tt, commit 7688745), so the presets convert like the
+  conventional search and the error is the two-point line's extrapolation of the conventional transfer's
+  bow. The fit now takes four TM=01 conversions at codes 48, 304, 720 and 976 in least squares; on the
+  measured bow this leaves at most 1 LSB at any centre (a numpy estimate from those conversions).
+
 Layout
 ------
 

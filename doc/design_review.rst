@@ -108,3 +108,67 @@ Second review
      - The weight-32 bottom plates sample the input during track and return to VREF after, which scales the
        input by about 15/16. The ramp spans codes 16 to 1008.
      - ``ramp`` prints its lowest and highest code
+
+Review of the changes after the first cut
+------------------------------------------
+
+The first three changes below were read from the specification and the change alone, working cases by hand,
+before the sampling switch's final form was built. The last rows are the cases found on the built design by
+the earlier reading of the plan against it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With the series NMOS pair of the sampling switch held at VSS while off, a mispredicted sample at
+       ff_hot holds its plates at 0.77 V and 0.30 V for about 280 ns, and the plate-side devices (Vgs = 0)
+       leak about 9 nA apart, about 2 LSB.
+     - serious
+     - The middle node is held at VREF instead (a 0.5 um PMOS gated by EN), so the plate-side NMOS has its
+       gate at least one plate voltage below its source. Only a plate near ground leaks, and both plates
+       are near ground together at the end of a search.
+     - ``sw_ron`` (project row ``hold_isolation``); ``record`` at ff_hot (``record_error``, the samples after
+       the step); ``ends`` (project row ``range_ends``)
+   * - The larger switch adds 2.2 fF to each plate, about 1.9 LSB of full-scale headroom.
+     - minor
+     - Counted in the extracted top-plate share.
+     - ``dac_transfer`` (project row ``top_plate_share`` in ``signoff/dac.toml``); ``fullscale`` (project
+       row ``full_scale``)
+   * - At fast and hot with a 1.08 V supply the switch's PMOS is only 80 mV off for a 1.0 V input.
+     - minor
+     - None needed if the isolation holds there.
+     - ``sw_ron`` at that crossing (``make crossings``)
+   * - Four TM=01 fit conversions at codes 48, 304, 720 and 976 in place of two at 256 and 768.
+     - none found
+     - The residuals of the measured bow at the window centres stay within 1 LSB.
+     - ``testmode`` (``test_mode_window``)
+   * - The weight-64 bottom plates sampling the input as well would scale the input by 13/16, not 0.906,
+       so the centres of windows 0 and 15 lie beyond +-1.0 V and TM=10 fails there. The fit points at
+       codes 48 and 976 also become unreachable.
+     - serious
+     - Not built. Headroom must be won in the layout of the top plates.
+     - ``fullscale`` and ``top_plate_share`` (both pending while the share is above 4 %)
+   * - A far preset after a step back to baseline drives the switched plate below ground (k = 12 and a
+       quarter-scale fall give -94 mV).
+     - serious, already fixed
+     - Far windows are confirmed by one to three ordinary decisions before the rest of the MSBs is preset
+       at once, and any disagreement continues conventionally. This reading had the specification only.
+     - ``overrange`` at every corner
+   * - Test-mode windows follow a gain trend (3 of 3 LSB at tt).
+     - serious
+     - TM=01 conversions at the centres showed the same trend, so the two-point fit's extrapolation was the
+       cause; the fit now takes four points.
+     - ``testmode`` at tt
+   * - An input that moves after the sampling edge leaks into the held plate at ff_hot (1.5 LSB on the ends
+       bench).
+     - serious
+     - Series NMOS pair in the sampling switch with its middle node at VREF while off.
+     - ``ends`` at every corner (project row ``range_ends``); ``sw_ron`` (``hold_isolation``)
+   * - The comparator's offset moves with common mode under mismatch.
+     - serious
+     - Input pair resized for matching.
+     - comparator offset bench with ten seeds at every corner (project rows of the offset change)

@@ -16,14 +16,14 @@ XCref4 VREF VSS cap_cmim w=50u l=50u m=1
 
 * SAMPLING SWITCHES
 * The LSB nodes track VREF, not the input, so that switching the LSB sub-array never takes them below ground.
-XswTP TOPP VINP trk trkb VDDD VSS sar_sw
-XswTN TOPN VINN trk trkb VDDD VSS sar_sw
-XswLP LSBP VREF trk trkb VDDD VSS sar_sw
-XswLN LSBN VREF trk trkb VDDD VSS sar_sw
+XswTP TOPP VINP trk trkb VREF VDDD VSS sar_sw
+XswTN TOPN VINN trk trkb VREF VDDD VSS sar_sw
+XswLP LSBP VREF trk trkb VREF VDDD VSS sar_sw
+XswLN LSBN VREF trk trkb VREF VDDD VSS sar_sw
 
 * The weight-32 bottom plates sample the input too, which scales the input by about 15/16 against the DAC range.
-XswBP BOT32P VINP trk trkb VDDD VSS sar_sw
-XswBN BOT32N VINN trk trkb VDDD VSS sar_sw
+XswBP BOT32P VINP trk trkb VREF VDDD VSS sar_sw
+XswBN BOT32N VINN trk trkb VREF VDDD VSS sar_sw
 
 * CAPACITOR ARRAYS AND DRIVERS
 Xdac TOPP TOPN LSBP LSBN dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0

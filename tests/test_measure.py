@@ -3,6 +3,7 @@ import pytest
 
 from measure.codes import read_case, sample_outputs
 from measure.energy import energy_figures, record_energy
+from measure.fullscale import clip_margin
 from measure.linearity import best_fit, code_error
 from measure.overrange import reference_error
 from measure.power import average_power
@@ -268,3 +269,28 @@ def test_window_figures_fail_on_short_or_missing():
         window_figures(np.zeros(47, dtype=int), np.zeros(47), np.zeros(47), np.ones(47, dtype=bool))
     with pytest.raises(MeasureError):
         window_figures(np.zeros(48, dtype=int), np.zeros(48), np.zeros(48), np.zeros(48, dtype=bool))
+
+
+# FULL SCALE
+def test_clip_margin_takes_the_worst_end():
+    inputs = [0, 1024, 0, 1024]
+    assert clip_margin(inputs, [5, 1015, 7, 1016], [True] * 4) == {
+        "low_code": 5, "high_code": 1016, "clip_margin_codes": 5}
+    # the same figures with the conversions in the other order
+    assert clip_margin(inputs[::-1], [1016, 7, 1015, 5], [True] * 4)["clip_margin_codes"] == 5
+    # the high end closer to its rail
+    assert clip_margin(inputs, [9, 1020, 9, 1019], [True] * 4)["clip_margin_codes"] == 3
+
+
+def test_clip_margin_of_a_clipped_end_is_zero():
+    assert clip_margin([0, 1024], [0, 1010], [True, True])["clip_margin_codes"] == 0
+    assert clip_margin([0, 1024], [12, 1023], [True, True])["clip_margin_codes"] == 0
+
+
+def test_clip_margin_rejects_bad_runs():
+    with pytest.raises(MeasureError):
+        clip_margin([0, 1024], [5, 1015], [True, False])
+    with pytest.raises(MeasureError):
+        clip_margin([0, 1024, 0], [5, 1015], [True, True])
+    with pytest.raises(MeasureError):
+        clip_margin([512, 512], [500, 501], [True, True])

@@ -1,0 +1,49 @@
+fullscale: conventional conversion at both ends of the 2 Vpp input range
+.include spice/sar_adc.spice
+.include build/stimuli/fullscale.spice
+.include benches/adc_pins.inc
+
+Vdda vdda_src 0 pwl(0 0 100n {vdd})
+Vddd vddd_src 0 pwl(0 0 100n {vdd})
+Vrst rst_src 0 pwl(0 0 300n 0 301n {vdd})
+
+* TM=01
+Vtm1 tm1_src 0 0
+Vtm0 tm0_src 0 {vdd}
+Vm3 msb3_src 0 0
+Vm2 msb2_src 0 0
+Vm1 msb1_src 0 0
+Vm0 msb0_src 0 0
+Va2 alpha2_src 0 0
+Va1 alpha1_src 0 0
+Va0 alpha0_src 0 0
+
+* Gear and half of ngspice's own truncation tolerance for circuits with XSPICE devices (trtol 0.5): with a
+* looser one, the last inverter of a settle line switches inside one long step and the run stops on
+* "timestep too small" (doc/design_notes.rst).
+.option method=gear reltol=1e-4 abstol=1e-10 trtol=0.5
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clks) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
++ v(valid) v(pred) v(forced) v(sath) v(satl) v(vdda_src) v(vddd_src) v(vref_src) i(vdda) i(vddd) i(vref)
++ v(xadc.lsbp) v(xadc.lsbn) v(xadc.topp) v(xadc.topn)
+tran 5n 5.02u
+rusage all
+if length(time) < 100
+  quit 1
+end
+wrdata fullscale.txt v(clks) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1)
++ v(dout0) v(valid) v(pred) v(forced) v(sath) v(satl) v(vdda_src) v(vddd_src) v(vref_src) i(vdda) i(vddd) i(vref)
+let high_p = vecmax(v(xadc.topp))
+let high_n = vecmax(v(xadc.topn))
+let top_high = (high_p + high_n + abs(high_p - high_n)) / 2
+let low_p = vecmin(v(xadc.lsbp))
+let low_n = vecmin(v(xadc.lsbn))
+let lsb_low = (low_p + low_n - abs(low_p - low_n)) / 2
+echo "top_plate_max_v = $&top_high"
+echo "lsb_node_min_v = $&lsb_low"
+.endc
+.end
