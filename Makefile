@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists cosim stimuli record test clean
+.PHONY: all netlists cosim stimuli clkgen-schematic record test clean
 
 all: netlists cosim stimuli
 
@@ -24,6 +24,10 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym) | build/n
 
 build/netlist:
 	mkdir -p $@
+
+# cells/sar_clkgen.sch is generated and committed; rebuild it after editing its script
+clkgen-schematic:
+	tclsh scripts/sar_clkgen_sch.tcl
 
 # LOGIC IN NGSPICE
 # vlnggen names its library after the first .v argument, so a .v stub includes the sources.
