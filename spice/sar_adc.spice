@@ -38,17 +38,10 @@ Xib_cmp cmp_i outp VDDD VSS sg13g2_buf_1
 Xib_rdy rdy_i rdy VDDD VSS sg13g2_buf_1
 Xib_clks clks_i CLKS VDDD VSS sg13g2_buf_1
 Xib_rst rst_i RST_N VDDD VSS sg13g2_buf_1
-Xib_tm1 tm1_i TM1 VDDD VSS sg13g2_buf_1
-Xib_tm0 tm0_i TM0 VDDD VSS sg13g2_buf_1
-Xib_m3 m3_i MSB_IN3 VDDD VSS sg13g2_buf_1
-Xib_m2 m2_i MSB_IN2 VDDD VSS sg13g2_buf_1
-Xib_m1 m1_i MSB_IN1 VDDD VSS sg13g2_buf_1
-Xib_m0 m0_i MSB_IN0 VDDD VSS sg13g2_buf_1
-Xib_a2 a2_i ALPHA2 VDDD VSS sg13g2_buf_1
-Xib_a1 a1_i ALPHA1 VDDD VSS sg13g2_buf_1
-Xib_a0 a0_i ALPHA0 VDDD VSS sg13g2_buf_1
 
-Abridge_in [clks_i rst_i tm1_i tm0_i m3_i m2_i m1_i m0_i a2_i a1_i a0_i rdy_i cmp_i]
+* TM, MSB_IN and ALPHA meet the logic's bridge directly, and DOUT and the flags come straight from it, since these
+* pins join the logic to the outside and no analog cell. Each kit buffer there cost about 1 % of a whole-circuit run.
+Abridge_in [clks_i rst_i TM1 TM0 MSB_IN3 MSB_IN2 MSB_IN1 MSB_IN0 ALPHA2 ALPHA1 ALPHA0 rdy_i cmp_i]
 + [d_clks d_rst d_tm1 d_tm0 d_m3 d_m2 d_m1 d_m0 d_a2 d_a1 d_a0 d_rdy d_cmp] logic_in
 
 * LOGIC
@@ -61,7 +54,7 @@ Alogic [d_clks d_rst d_tm1 d_tm0 d_m3 d_m2 d_m1 d_m0 d_a2 d_a1 d_a0 d_rdy d_cmp]
 Abridge_out [d_o9 d_o8 d_o7 d_o6 d_o5 d_o4 d_o3 d_o2 d_o1 d_o0 d_valid d_sath d_satl d_pred d_forced
 +  d_trk d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1 d_dp0 d_dn8 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2 d_dn1 d_dn0
 +  d_en32 d_long]
-+ [o9 o8 o7 o6 o5 o4 o3 o2 o1 o0 valid_l sath_l satl_l pred_l forced_l
++ [DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 VALID SATH SATL PRED FORCED
 +  trk_l dp8_l dp7_l dp6_l dp5_l dp4_l dp3_l dp2_l dp1_l dp0_l dn8_l dn7_l dn6_l dn5_l dn4_l dn3_l dn2_l dn1_l dn0_l
 +  en32_l long_l] logic_out
 
@@ -89,23 +82,6 @@ Xob_dn3 dn3 dn3_l VDDD VSS sg13g2_buf_1
 Xob_dn2 dn2 dn2_l VDDD VSS sg13g2_buf_1
 Xob_dn1 dn1 dn1_l VDDD VSS sg13g2_buf_1
 Xob_dn0 dn0 dn0_l VDDD VSS sg13g2_buf_1
-
-* OUTPUT PINS
-Xob_o9 DOUT9 o9 VDDD VSS sg13g2_buf_1
-Xob_o8 DOUT8 o8 VDDD VSS sg13g2_buf_1
-Xob_o7 DOUT7 o7 VDDD VSS sg13g2_buf_1
-Xob_o6 DOUT6 o6 VDDD VSS sg13g2_buf_1
-Xob_o5 DOUT5 o5 VDDD VSS sg13g2_buf_1
-Xob_o4 DOUT4 o4 VDDD VSS sg13g2_buf_1
-Xob_o3 DOUT3 o3 VDDD VSS sg13g2_buf_1
-Xob_o2 DOUT2 o2 VDDD VSS sg13g2_buf_1
-Xob_o1 DOUT1 o1 VDDD VSS sg13g2_buf_1
-Xob_o0 DOUT0 o0 VDDD VSS sg13g2_buf_1
-Xob_valid VALID valid_l VDDD VSS sg13g2_buf_1
-Xob_sath SATH sath_l VDDD VSS sg13g2_buf_1
-Xob_satl SATL satl_l VDDD VSS sg13g2_buf_1
-Xob_pred PRED pred_l VDDD VSS sg13g2_buf_1
-Xob_forced FORCED forced_l VDDD VSS sg13g2_buf_1
 
 * BRIDGE MODELS
 * One nanosecond each way stands in for the synthesised logic's own delay.
