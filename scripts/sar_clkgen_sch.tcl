@@ -25,7 +25,8 @@ set ports {
 # DELAY STAGES
 # A stage is a NAND of the line input and the previous stage, loaded by a MOS capacitor, and an inverter. Its
 # long NMOS pair sets the delay of a rising input; the line input resets every stage at once through the wide
-# PMOS, so a line is clear within a few hundred picoseconds of its input falling.
+# PMOS, so a line is clear within a few hundred picoseconds of its input falling. Each line is a single stage
+# with a wide MOS load: every stage that switches costs the whole-circuit run small steps.
 proc stage {prefix line_input previous output length cap reason} {
     set node ${prefix}_n
     set middle ${prefix}_m
@@ -67,19 +68,19 @@ set groups [list \
         {MRUNNB n {run_stack GO VSS} {0.3 0.13} "as MRUNNA"}
         {MRUNPA p {run_n waiting VDDD} {0.3 0.13} "as MRUNNA"}
         {MRUNPB p {run_n GO VDDD} {0.3 0.13} "as MRUNNA"}
-        {MRUNIP p {run run_n VDDD} {1.0 0.13} "drives the reset PMOS of six stages"}
+        {MRUNIP p {run run_n VDDD} {1.0 0.13} "drives the reset PMOS and the lower NMOS of both settle stages"}
         {MRUNIN n {run run_n VSS} {0.5 0.13} "as MRUNIP"}
     }] \
     [list "RESET DELAY" [concat \
-        [line rst RDY RDY 2 1.0 1.0 reset_done \
-            "two stages of 1.1 ns hold CLKC about 2.5 ns after a decision, so the logic captures it"] {
+        [line rst RDY RDY 1 1.0 2.45 reset_done \
+            "one stage holds CLKC about 2.6 ns after a decision, so the logic captures it"] {
         {MRSTOP p {reset_done_n reset_done VDDD} {0.3 0.13} "inverter into the strobe gate"}
         {MRSTON n {reset_done_n reset_done VSS} {0.15 0.13} "as MRSTOP"}
     }]] \
-    [list "SHORT SETTLE" [line sh run run 3 2.0 2.0 short_done \
-        "three stages of 3.7 ns at tt, 4.6 ns at ss_cold, against 2.4 ns of DAC settling"]] \
-    [list "LONG SETTLE" [line lg run short_done 3 2.0 2.0 long_done \
-        "three more stages after the short line for the settle after a preset or a return"]] \
+    [list "SHORT SETTLE" [line sh run run 1 2.0 7.1 short_done \
+        "one stage of 12 ns at tt, 15 ns at ss_cold, against 2.4 ns of DAC settling"]] \
+    [list "LONG SETTLE" [line lg run short_done 1 2.0 7.15 long_done \
+        "one more stage after the short line for the settle after a preset or a return"]] \
     [list "SETTLE SELECT" {
         {MLONGP p {long_n LONG VDDD} {0.3 0.13} "LONG inverted for the short branch"}
         {MLONGN n {long_n LONG VSS} {0.15 0.13} "as MLONGP"}
