@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists cosim stimuli clkgen-schematic record test clean
+.PHONY: all netlists cosim stimuli clkgen-schematic clkgen-sweep record test clean
 
 all: netlists cosim stimuli
 
@@ -55,6 +55,11 @@ build/stimuli/%.spice: tests/cases/%.txt scripts/stimulus.py
 record: all
 	signoff sim signoff/adc.toml record --corner tt
 	column -s, -t build/signoff/adc.sim.record/spec/record/tt/record_samples.csv
+
+# the clock generator under the whole-circuit options over 80 supplies and the three corners; not part of CI
+SWEEP_JOBS ?= 3
+clkgen-sweep: netlists
+	tclsh scripts/clkgen_sweep.tcl $(SWEEP_JOBS)
 
 # CHECKS
 test: all

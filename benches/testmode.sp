@@ -12,10 +12,7 @@ Va2 alpha2_src 0 0
 Va1 alpha1_src 0 {vdd}
 Va0 alpha0_src 0 0
 
-* Gear and half of ngspice's own truncation tolerance for circuits with XSPICE devices (trtol 0.5): with a
-* looser one, the last inverter of a settle line switches inside one long step and the run stops on
-* "timestep too small" (doc/design_notes.rst).
-.option method=gear reltol=1e-4 abstol=1e-10 trtol=0.5
+.include benches/adc_options.inc
 
 .control
 set num_threads=1
