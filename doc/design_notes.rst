@@ -37,6 +37,23 @@ Clock generator
   PMOS threshold and follows the charging current, which brings the spread to about 1.2.
 * **Idle current of 80 to 110 uA.** A feedback device on the reset stage was driven from a net that is high
   while GO is low and fought the detector. A series NMOS gated by GO removes the path.
+* **Eight switching stages made the whole circuit slow.** The reset, short and long lines had two, three and
+  three stages, 94 MOS devices of the converter's 401, and each stage that switches costs the whole-circuit
+  run a run of small steps. Each line is now a single stage whose MOS load is widened to keep the delay (2.45,
+  7.1 and 7.15 um by 1 um), which leaves 59 devices. The delays stay within 4 % at every corner, and the
+  energy per short strobe falls by about a quarter (``clkgen`` bench, schematic; before at commit a170d8a,
+  after at f6989b6):
+
+  ==========  =================  =================  =================  ===================
+  corner      short settle (ns)  long settle (ns)   reset hold (ns)    short strobe (fJ)
+  ==========  =================  =================  =================  ===================
+  tt          11.93 / 11.98      23.01 / 23.21      2.58 / 2.59        315 / 243
+  ss_cold     15.22 / 15.06      29.13 / 28.57      3.51 / 3.51        229 / 188
+  ff_hot      11.92 / 11.99      23.23 / 23.76      2.41 / 2.46        501 / 376
+  ==========  =================  =================  =================  ===================
+
+  The supply sweep (``make clkgen-sweep``, 80 runs under the whole-circuit options) stopped in none of the
+  80 runs with the single stages.
 
 Whole-circuit simulation
 ------------------------
@@ -78,6 +95,58 @@ Whole-circuit simulation
   simulations at once) took 4131 s and 4269 s in two runs, of which the sign-off took 4092 s and 4230 s, against the specification's aim of 30
   minutes: ``signoff`` starts the benches in the order of the specification's rows, so the energy bench,
   alone about 44 minutes, starts about 18 minutes in.
+* **Half of the devices were interface cells.** Every pin had a kit buffer, 24 of them on TM, MSB_IN, ALPHA,
+  DOUT and the flags, 96 MOS devices that only pass static or outgoing logic levels. These pins now meet the
+  logic's bridges directly. The cells between the logic and the analog blocks, and those on CLKS and RST_N,
+  stay. With the lean clock generator (see Clock generator) the converter has 270 MOS devices in place of 401.
+  The record at all three corners, and the ramp and the overrange bench at tt, give exactly the landed codes
+  and flags, sample by sample. The other benches and corners were not yet compared. The supply power that the record reports falls, because the pad loads are no longer charged
+  from VDDD and the clock generator draws less: 6.23 to 5.47 uW at tt, 4.95 to 4.51 uW at ss_cold and 9.28 to
+  7.84 uW at ff_hot.
+* **Cost after these changes.** The record costs 32 s of one thread per conversion at tt, against 61 s for the
+  landed deck on the same machine (analysis time from ``rusage all``; time points 113626 against 137950,
+  Newton iterations 547589 against 677553). The ramp, run side by side with the landed one, took 574 s
+  against 1079 s. The aim of 15 s per conversion is not met: the gain is about 0.53, and the rest would need
+  the looser tolerance of the next item.
+* **reltol 1e-3 still stops the whole circuit.** A tenth of the landed tolerance halves the time points, but
+  the record at tt stopped every time, always where the last inverter of a settle line switched. With the
+  lean clock generator it stopped at 6.0 us with the largest step at 5 ns, and at 14.2 us with a largest step
+  of 1 ns (at 16 and 19 s of one thread per conversion). In both stops the stage node fell through the
+  inverter threshold while the steps had grown to 1 to 4 ns, and the gate that the line output drives had a
+  stack node held by a nearly off NMOS. The clock generator's sweep bench at reltol 1e-3 and tt 1.2 V stops
+  the same way within 0.3 us, with "trouble with node vddd" whatever the supply: a 1 mOhm supply resistor or
+  10 pF on VDDD, vntol 1e-5, trapezoidal integration and chgtol 1e-13 (at reltol 1e-4) all stopped too, and
+  backward Euler ran to its end with 46 % of its points rejected, about five times slower than Gear. Three circuit changes only moved
+  the stop: 0.5 fF on each of the eight logic stack nodes (the sweep bench then ran to its end at 1.2 V, but
+  the record with the eight-stage generator stopped at 11.2 us), the slow input of both select NANDs moved next to the output so that the
+  static input holds the stack node at VSS (2 of 7 supplies at tt stopped), and in addition one NMOS of twice
+  the length in place of each pair that shares its gate (3 of 7 stopped). The decks keep reltol 1e-4.
+* **CPU time by bench.** Each figure is ``Total analysis time`` from ``rusage all`` of one ``signoff sim``
+  run on the schematic, except the block benches, which are the user time of their ``signoff sim`` run
+  (ngspice and the post script). Before is commit 1650592, after is commit 9c00b52 (netlists of f6989b6). The
+  runs shared the eight cores with up to eight other simulations, which makes absolute figures about a
+  quarter slower than on an idle machine; the landed and the new ramp and overrange ran side by side.
+
+  ================  ==============  ============  ============  ============================================
+  bench             tt (s)          ss_cold (s)   ff_hot (s)    note
+  ================  ==============  ============  ============  ============================================
+  record            1524 / 812      1542 / 787    1283 / 649    24 conversions
+  ramp              1079 / 574      not run       not run       16 conversions
+  overrange         712 / 404       not run       not run       9 conversions
+  ripple            not run         not run       not run       20 conversions
+  testmode          not run / 1460  no run        no run        tt only; codes not compared
+  energy            not run         no run        no run        tt only, the record twice
+  comp_noise        18              18            17            deck and cell unchanged
+  comp_tran         19              22            26            deck and cell unchanged
+  clkgen            14              11            14            landed generator 52 s over the three corners
+  sw_ron            1.5             1.7           1.8           deck and cell unchanged
+  dac_settle        17              15            16            deck and cell unchanged
+  ================  ==============  ============  ============  ============================================
+
+  The measured runs after the change add up to 4899 s. Scaled by simulated time from the record at each
+  corner (32, 31 and 26 s per microsecond), the benches not yet run would add about 5064 s, and the
+  comp_noise fault rerun about 53 s, so the whole sign-off comes to about 167 CPU-minutes against about
+  315 by the same scaling before. That is above the aim of 150 CPU-minutes with room for 30 more.
 * **Operating points at ss_cold.** The ramp and overrange decks start with every supply at 0 V, so the plates
   and LSB nodes meet the rest of the circuit only through off switches. At ss_cold, where leakage is least,
   gmin and source stepping fail and ngspice's transient operating point takes over, which ``signoff`` notes.

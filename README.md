@@ -73,6 +73,11 @@ Run the tests and the whole sign-off, as CI does:
 `make all` generates the cell netlists from the xschem schematics, compiles the logic for d_cosim and types out
 the bench stimuli from `tests/cases/`.
 
+`make clkgen-schematic` writes `cells/sar_clkgen.sch` again from `scripts/sar_clkgen_sch.tcl` after the script
+is edited. `make clkgen-sweep` runs the clock generator under the whole-circuit options at 80 supplies over the
+three corners (outside CI, about 20 CPU-minutes) and writes
+`build/signoff/clkgen_sweep/summary.txt`; it fails if any run stops.
+
 ## Pins
 
 | pin | direction | function |
@@ -102,6 +107,6 @@ the bench stimuli from `tests/cases/`.
 | `rtl/` | SAR and predictor logic, and the d_cosim wrapper |
 | `benches/` | ngspice decks |
 | `measure/` | Python measurements called after the decks, with their tests in `tests/` |
-| `scripts/` | generators of regular schematics and of the bench stimuli |
+| `scripts/` | generators of regular schematics and of the bench stimuli, and the clock generator's supply sweep |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes and datasheet |
