@@ -116,16 +116,17 @@ Whole-circuit simulation
   stack node held by a nearly off NMOS. The clock generator's sweep bench at reltol 1e-3 and tt 1.2 V stops
   the same way within 0.3 us, with "trouble with node vddd" whatever the supply: a 1 mOhm supply resistor or
   10 pF on VDDD, vntol 1e-5, trapezoidal integration and chgtol 1e-13 (at reltol 1e-4) all stopped too, and
-  backward Euler ran to its end with 46 % of its points rejected, about five times slower than Gear. Three circuit changes only moved
-  the stop: 0.5 fF on each of the eight logic stack nodes (the sweep bench then ran to its end at 1.2 V, but
-  the record with the eight-stage generator stopped at 11.2 us), the slow input of both select NANDs moved next to the output so that the
-  static input holds the stack node at VSS (2 of 7 supplies at tt stopped), and in addition one NMOS of twice
-  the length in place of each pair that shares its gate (3 of 7 stopped). The decks keep reltol 1e-4.
+  backward Euler ran to its end with 46 % of its points rejected, about five times slower than Gear.
+  Three circuit changes only moved the stop: 0.5 fF on each of the eight logic stack nodes (the sweep bench
+  then ran to its end at 1.2 V, but the record with the eight-stage generator stopped at 11.2 us), the slow
+  input of both select NANDs moved next to the output so that the static input holds the stack node at VSS
+  (2 of 7 supplies at tt stopped), and in addition one NMOS of twice the length in place of each pair that
+  shares its gate (3 of 7 stopped). The decks keep reltol 1e-4.
 * **CPU time by bench.** Each figure is ``Total analysis time`` from ``rusage all`` of one ``signoff sim``
   run on the schematic, except the block benches, which are the user time of their ``signoff sim`` run
-  (ngspice and the post script). Before is commit 1650592, after is commit 9c00b52 (netlists of f6989b6). The
-  runs shared the eight cores with up to eight other simulations, which makes absolute figures about a
-  quarter slower than on an idle machine; the landed and the new ramp and overrange ran side by side.
+  (ngspice and the post script). Before is commit 1650592, after is commit 9c00b52 (netlists of f6989b6), written
+  before / after where both were run. The runs shared the eight cores with other simulations, and the landed
+  and the new ramp and overrange ran side by side.
 
   ================  ==============  ============  ============  ============================================
   bench             tt (s)          ss_cold (s)   ff_hot (s)    note
@@ -145,7 +146,7 @@ Whole-circuit simulation
 
   The measured runs after the change add up to 4899 s. Scaled by simulated time from the record at each
   corner (32, 31 and 26 s per microsecond), the benches not yet run would add about 5064 s, and the
-  comp_noise fault rerun about 53 s, so the whole sign-off comes to about 167 CPU-minutes against about
+  comp_noise fault rerun about 53 s (the energy bench taken as two records), so the whole sign-off comes to about 167 CPU-minutes against about
   315 by the same scaling before. That is above the aim of 150 CPU-minutes with room for 30 more.
 * **Operating points at ss_cold.** The ramp and overrange decks start with every supply at 0 V, so the plates
   and LSB nodes meet the rest of the circuit only through off switches. At ss_cold, where leakage is least,
