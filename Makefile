@@ -13,7 +13,7 @@ JOBS ?= $(shell nproc)
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists cosim stimuli layout kit-rules record test clean
+.PHONY: all netlists cosim stimuli layout kit-rules clkgen-schematic clkgen-sweep record test clean
 
 all: netlists cosim stimuli layout
 
@@ -30,6 +30,10 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym) | build/n
 
 build/netlist:
 	mkdir -p $@
+
+# cells/sar_clkgen.sch is generated and committed; rebuild it after editing its script
+clkgen-schematic:
+	tclsh scripts/sar_clkgen_sch.tcl
 
 # LOGIC IN NGSPICE
 # vlnggen names its library after the first .v argument, so a .v stub includes the sources.
@@ -78,6 +82,11 @@ doc/sar_dac.png: build/layout/sar_dac.gds scripts/layout_png.py
 record: all
 	signoff sim signoff/adc.toml record --corner tt
 	column -s, -t build/signoff/adc.sim.record/spec/record/tt/record_samples.csv
+
+# the clock generator under the whole-circuit options over 80 supplies and the three corners; not part of CI
+SWEEP_JOBS ?= 3
+clkgen-sweep: netlists
+	tclsh scripts/clkgen_sweep.tcl $(SWEEP_JOBS)
 
 # CHECKS
 test: all
