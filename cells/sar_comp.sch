@@ -57,17 +57,19 @@ T {1u/0.3u: 77 uA at 0 V common mode (tt). The length
 caps the ff_hot current and so the noise bandwidth;
 the width keeps the drop small at 0.5 V common mode} -350 -415 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -280 0 0 {name=MINP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -280 0 0 {name=MINP l=0.26u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -420 -280 0 0 {name=l21 sig_type=std_logic lab=INP}
 C {lab_pin.sym} -380 -310 0 1 {name=l22 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} -380 -250 0 1 {name=l23 sig_type=std_logic lab=INTP}
 C {lab_pin.sym} -380 -280 0 1 {name=l24 sig_type=std_logic lab=VDDA}
-T {4u/0.13u: smallest pair with noise margin at ff_hot
-(3u gives 0.56 mV rms); about 4 fF per input in reset.
+T {4u/0.26u: the width keeps noise margin at ff_hot
+(3u gave 0.56 mV rms). At 0.13u the 2 nm length spread
+moved the offset with common mode; 0.26u halves it for
+1 fF more per input in reset (4.9 fF).
 Bulk on VDDA lifts TAIL at 0 V common mode, so the
 pair stays saturated while INTP rises} -520 -235 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -280 0 0 {name=MINN l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -280 0 0 {name=MINN l=0.26u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -120 -280 0 0 {name=l25 sig_type=std_logic lab=INN}
 C {lab_pin.sym} -80 -310 0 1 {name=l26 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} -80 -250 0 1 {name=l27 sig_type=std_logic lab=INTN}
@@ -127,29 +129,35 @@ C {lab_pin.sym} 1170 -430 0 1 {name=l55 sig_type=std_logic lab=LATN}
 C {lab_pin.sym} 1170 -460 0 1 {name=l56 sig_type=std_logic lab=VDDA}
 T {same as MPREP} 1070 -415 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 550 -240 0 0 {name=MLNP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 550 -240 0 0 {name=MLNP l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 530 -240 0 0 {name=l57 sig_type=std_logic lab=LATN}
 C {lab_pin.sym} 570 -270 0 1 {name=l58 sig_type=std_logic lab=LATP}
 C {lab_pin.sym} 570 -210 0 1 {name=l59 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 570 -240 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {1u: sets the regeneration speed} 470 -195 0 0 0.2 0.2 {}
+T {2u/0.26u: sets the regeneration speed; the area keeps
+its threshold spread, referred through the first stage,
+under 0.2 mV of offset change} 470 -195 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 850 -240 0 0 {name=MLNN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 -240 0 0 {name=MLNN l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 830 -240 0 0 {name=l61 sig_type=std_logic lab=LATP}
 C {lab_pin.sym} 870 -270 0 1 {name=l62 sig_type=std_logic lab=LATN}
 C {lab_pin.sym} 870 -210 0 1 {name=l63 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 870 -240 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {same as MLNP} 770 -180 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 550 -40 0 0 {name=MLIP l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 550 -40 0 0 {name=MLIP l=0.4u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 530 -40 0 0 {name=l65 sig_type=std_logic lab=INTN}
 C {lab_pin.sym} 570 -70 0 1 {name=l66 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 570 -10 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 570 -40 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {2u: conducts from about one threshold on INTN, so
-the latch fires before the input pair leaves saturation} 470 5 0 0 0.2 0.2 {}
+T {6u/0.4u: conducts from about one threshold on INTN, so
+the latch fires before the input pair leaves saturation.
+Its threshold spread is divided by a first-stage gain that
+rises with common mode, so a small device moved the offset
+by up to 3.5 mV over 0 to 0.55 V; 2.4 um2 brings it near 0.35 mV
+(1 sigma). The gate adds about 20 fF to INTN} 470 5 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 850 -40 0 0 {name=MLIN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 -40 0 0 {name=MLIN l=0.4u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 830 -40 0 0 {name=l69 sig_type=std_logic lab=INTP}
 C {lab_pin.sym} 870 -70 0 1 {name=l70 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 870 -10 0 1 {name=l71 sig_type=std_logic lab=VSS}
