@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists cosim stimuli record test clean
+.PHONY: all netlists cosim stimuli record mismatch crossings test clean
 
 all: netlists cosim stimuli
 
@@ -51,6 +51,17 @@ build/stimuli/%.spice: tests/cases/%.txt scripts/stimulus.py
 record: all
 	signoff sim signoff/adc.toml record --corner tt
 	column -s, -t build/signoff/adc.sim.record/spec/record/tt/record_samples.csv
+
+# SWEEPS OUTSIDE CI
+# Each writes a table of its runs beside them, failures included.
+SAMPLES ?= 5
+JOBS ?= 3
+
+mismatch: all
+	tclsh scripts/mismatch.tcl $(SAMPLES) $(JOBS) build/signoff/mismatch
+
+crossings: all
+	tclsh scripts/crossings.tcl $(JOBS) build/signoff/crossings
 
 # CHECKS
 test: all

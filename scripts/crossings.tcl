@@ -1,0 +1,98 @@
+# Each block's shortest bench once at every corner of signoff/crossings.toml, with a table of the figures.
+# tclsh scripts/crossings.tcl JOBS OUT
+
+lassign $argv jobs out
+set benches {comp_noise comp_offset comp_tran clkgen sw_ron dac_settle}
+set columns {
+    comp_noise noise_mv
+    comp_offset offset_change_mv
+    comp_tran delay_ns
+    comp_tran sign_errors
+    clkgen short_ns
+    clkgen long_ns
+    clkgen strobes_after_stop
+    sw_ron ron_max_kohm
+    dac_settle settle_msb_ns
+    dac_settle settle_preset_ns
+    dac_settle settle_return_ns
+    dac_settle cp_pct
+}
+
+# RUN
+# signoff exits non-zero when a row is missed or a run stops; the table still lists every corner.
+set status [catch {exec signoff sim -j $jobs --out $out signoff/crossings.toml {*}$benches >@ stdout 2>@ stderr}]
+
+proc read_figures {log} {
+    set found {}
+    if {![file exists $log]} {
+        return $found
+    }
+    set stream [open $log]
+    foreach line [split [read $stream] "\n"] {
+        if {[regexp {^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
+            dict set found $name $value
+        }
+    }
+    close $stream
+    return $found
+}
+
+# CORNERS IN THE CONFIGURATION ORDER
+set stream [open signoff/crossings.toml]
+set corners [regexp -all -inline -line {^name = "(\w+)"$} [read $stream]]
+close $stream
+set names {}
+foreach {line name} $corners {
+    if {[file isdirectory $out/spec/comp_noise/$name]} {
+        lappend names $name
+    }
+}
+if {[llength $names] == 0} {
+    puts stderr "no runs under $out/spec"
+    exit 1
+}
+
+# TABLE
+# The settle columns compare the clock generator's delays with the array's settling at the same corner.
+set header "| corner |"
+foreach {bench figure} $columns {
+    append header " $bench.$figure |"
+}
+append header " short >= msb step | long >= preset, return |"
+set rows [list $header "|[string repeat ---| [expr {[llength $columns] / 2 + 3}]]"]
+set missing 0
+foreach name $names {
+    set row "| $name |"
+    set values {}
+    foreach {bench figure} $columns {
+        set found [read_figures $out/spec/$bench/$name/run.log]
+        if {[dict exists $found $figure]} {
+            set value [dict get $found $figure]
+            dict set values $bench.$figure $value
+            append row " [format %.4g $value] |"
+        } else {
+            append row " no value |"
+            incr missing
+        }
+    }
+    foreach {delay settles} {clkgen.short_ns {dac_settle.settle_msb_ns} clkgen.long_ns {dac_settle.settle_preset_ns dac_settle.settle_return_ns}} {
+        set verdict "yes"
+        foreach settle $settles {
+            if {![dict exists $values $delay] || ![dict exists $values $settle]} {
+                set verdict "no value"
+                break
+            }
+            if {[dict get $values $delay] < [dict get $values $settle]} {
+                set verdict "no"
+            }
+        }
+        append row " $verdict |"
+    }
+    lappend rows $row
+}
+set table [join $rows "\n"]
+set stream [open $out/crossings.md w]
+puts $stream $table
+close $stream
+puts $table
+exit [expr {$status || $missing}]

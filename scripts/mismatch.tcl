@@ -1,0 +1,69 @@
+# Whole-circuit record at tt over fixed mismatch seeds, with a table of each sample's figures.
+# tclsh scripts/mismatch.tcl SAMPLES JOBS OUT
+
+lassign $argv samples jobs out
+set figures {code_error_lsb fallbacks recovered power_uw lsb_node_min_v}
+
+# RUN
+# signoff exits non-zero when a sample misses a row or stops, and the table below still lists it.
+set status [catch {exec signoff sim -j $jobs --out $out signoff/adc.toml record --corner tt \
+    --samples $samples >@ stdout 2>@ stderr}]
+
+# FIGURES OF EACH RUN
+proc read_figures {folder} {
+    set found {}
+    foreach log [glob -nocomplain -directory $folder *.log] {
+        set stream [open $log]
+        foreach line [split [read $stream] "\n"] {
+            if {[regexp {^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
+                dict set found $name $value
+            }
+        }
+        close $stream
+    }
+    return $found
+}
+
+proc first_error {folder} {
+    foreach log [glob -nocomplain -directory $folder *.log] {
+        set stream [open $log]
+        set text [read $stream]
+        close $stream
+        if {[regexp -line {^.*(Timestep too small|[Ee]rror).*$} $text line]} {
+            return [string trim $line]
+        }
+    }
+    return "no figures"
+}
+
+# TABLE
+set rows [list "| run | [join $figures { | }] | note |" "|[string repeat ---| [expr {[llength $figures] + 2}]]"]
+set folders [lsort -dictionary [glob -nocomplain -type d -directory $out/spec/record *]]
+if {[llength $folders] == 0} {
+    puts stderr "no record runs under $out/spec/record"
+    exit 1
+}
+set missing 0
+foreach folder $folders {
+    set found [read_figures $folder]
+    set cells {}
+    set note ""
+    foreach name $figures {
+        if {[dict exists $found $name]} {
+            lappend cells [dict get $found $name]
+        } else {
+            lappend cells "-"
+            set note [first_error $folder]
+        }
+    }
+    if {$note ne ""} {
+        incr missing
+    }
+    lappend rows "| [file tail $folder] | [join $cells { | }] | $note |"
+}
+set table [join $rows "\n"]
+set stream [open $out/mismatch.md w]
+puts $stream $table
+close $stream
+puts $table
+exit [expr {$status || $missing}]
