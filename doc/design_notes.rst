@@ -95,9 +95,113 @@ Comparator
 * **Noise at 0 V common mode, ff_hot.** The pair's source sits one gate-source voltage above the input, so the
   pair runs out of drain headroom. Tying its bulk to VDDA instead of its source raises the tail node, and noise
   fell from 0.565 to 0.486 mV. A 3 um pair gave 0.56 mV, too little margin, so the pair is 4 um.
+* **Offset moved with common mode under mismatch.** With the latch inputs MLIP and MLIN at 2u/0.13u and the
+  pair at 4u/0.13u, the worst of ten seeds changed its offset by 3.32, 3.52 and 3.46 mV over 0 to 0.55 V at tt,
+  ss_cold and ff_hot, against the 3 mV that model_sndr allows. The latch inputs' threshold spread is divided
+  by the first-stage gain, which grows as the starved tail moves the pair from strong inversion at 0 V towards
+  weak inversion at 0.55 V, so their share of the offset shrinks with common mode. Growing them to 4u/0.3u
+  alone brought the worst seeds to 1.41, 2.54 and 0.96 mV. A one-sigma sweep of each device's threshold,
+  mobility, width and length at ss_cold then ranked what was left: the pair's 2 nm length spread at 0.13u
+  (0.80 mV of change), whose threshold shift depends on the pair's drain-source voltage, then the latch
+  inputs' threshold (0.37 mV) and the latch NMOS threshold (0.27 mV). The latch inputs are now 6u/0.4u, the
+  pair 4u/0.26u and the latch NMOS 2u/0.26u. The sweep puts one sigma of the change at 0.83 mV, and the
+  worst seeds read 1.72, 1.72 and 1.97 mV.
+* **A longer pair alone did not help.** Doubling the pair's length first, with the latch untouched, gave
+  3.73, 4.06 and 3.46 mV for the same seeds, because the latch inputs set the change. Only after they grew
+  did the pair's length become the largest term.
+* **The offset bench read a slow decision as offset.** The first version of ``comp_offset`` read the outputs
+  7 ns into the strobe. At ss_cold and 0.55 V the tail sits at 1.05 V on a 1.08 V supply, and with 1 mV
+  in the latch had only begun to split at that time, so near balance the read was arbitrary and a 4.7 mV
+  offset appeared with no mismatch at all. The bench now reads 16 ns into a 20 ns strobe, since the clock generator holds the
+  strobe until the ready detect fires. At ss_cold the decision at 1 mV takes 5.6 ns at 0.55 V against 3.8 ns
+  at 0.5 V (``comp_tran --at cmhigh=0.55``).
+* **Timestep stop in the offset bench.** With ngspice's default truncation tolerance, one of the 84
+  decisions of seed 9 at ff_hot stopped with "timestep too small" as the latch fired. The bench runs with
+  trtol 1, which costs about 2 s a run.
 * **Noise bench traps.** Large chokes left in for the transient part made the ss_cold run take about three
   minutes; they are 1 nH for the transient and 1 MH for ``.noise``. A ``save`` list suppresses the ``.noise``
   output unless ``delete all`` runs first.
+
+Comparator offset over common mode
+----------------------------------
+
+``comp_offset`` finds the input-referred offset of sar_comp at 0, 0.1, 0.25, 0.4, 0.5 and 0.55 V common
+mode by bisection, one decision a trial from the reset state, with 1 kOhm and 590 fF on each input, the
+strobe from a kit buffer and the converter's output loads. It prints each offset and the largest change.
+A run costs 13 to 18 s of one thread (``rusage all``: about 29,000 time points and 84,000 transient
+iterations over 84 decisions), so the row's 30 runs take about 8 CPU minutes.
+
+The sizes that changed:
+
+=========== ============ ===========
+device      before       after
+=========== ============ ===========
+MINP, MINN  4u/0.13u x2  4u/0.26u x2
+MLIP, MLIN  2u/0.13u     6u/0.4u x2
+MLNP, MLNN  1u/0.13u     2u/0.26u
+=========== ============ ===========
+
+Figures from the schematic, ten seeds at each corner (``signoff sim signoff/adc.toml comp_offset``, then
+``comp_noise comp_tran``, at commit c1d37c7). The offsets are those of the seed with the
+largest change. The figures before come from the same deck and seeds on the old sizes, run outside signoff.
+
+========================================== ================ ================ ================
+figure                                     tt               ss_cold          ff_hot
+========================================== ================ ================ ================
+offset change, worst seed, before (mV)     3.32             3.52             3.46
+offset change, worst seed, after (mV)      1.72             1.72             1.97
+that seed's offset at 0 / 0.55 V (mV)      -1.71 / 0.01     -3.43 / -1.71    -5.85 / -3.88
+offset at 0 V over the seeds (mV)          -3.7 to 6.0      -3.1 to 5.5      -5.9 to 7.2
+comparator_noise before (mV rms)           0.41             0.34             0.49
+comparator_noise after (mV rms)            0.41             0.32             0.48
+decision at 1 mV, after (ns)               1.39             3.78             0.78
+energy a decision, before / after (fJ)     175 / 297        138 / 223        225 / 405
+differential kickback, after (mV)          0.28             0.17             0.44
+========================================== ================ ================ ================
+
+At 1 MS/s with 7 to 10 decisions a sample the comparator takes 2.1 to 3.0 uW at tt, inside its 6 uW share.
+The comparator's capacitance on each top plate in reset, from a 10 MHz AC run, grows from 3.9 to 4.9 fF at
+every corner. With the pair conducting and its drains held at the mid-integration level it grows from 4.4 to
+7.7 to 8.1 fF. The extra 1 fF in reset is 0.19 % of the plate at ff_hot, which takes the top-plate share
+from about 3.56 % to about 3.75 % of the 4 % budget and widens the ff_hot ramp by about two codes.
+Note that ``dac_settle`` stands in for the comparator with one 4u/0.2u PMOS on each plate, so its
+``cp_pct`` does not follow this change.
+
+The planted fault ``tests/faults/comp_min_pair.patch`` (pair at 0.15u/0.13u) still applies. On a patched
+copy ``comp_noise`` reads 2.53 mV rms at tt and 3.49 mV rms at ff_hot, and at ss_cold the latch never
+splits within the bench, so the measure fails and the row has no value. comparator_noise fails at all
+three corners.
+
+Crossings
+---------
+
+``make crossings`` runs the block benches once at the corners of ``signoff/crossings.toml``, a configuration
+that includes no locked file, and writes the table below. The comparator, switch and parasitic rows there
+repeat the specification's or the block targets. The settle columns compare the clock generator's short and
+long delays with the array's settling at the same corner. All figures are from the schematic (run of
+``make crossings JOBS=1`` at commit c1d37c7). Every row was met at every crossing.
+
+=========== ===== ====== ===== ====== ====== ===== ====== ==== ====== ====== ==== ====== =======
+corner      noise offset delay short  long   stops ron    MSB  preset return cp   short  long
+            (mV)  change (ns)  settle settle       (kOhm) step settle settle (%)  >= MSB >= rest
+                  (mV)         (ns)   (ns)                (ns) (ns)   (ns)
+=========== ===== ====== ===== ====== ====== ===== ====== ==== ====== ====== ==== ====== =======
+ss_cold_hv  0.351 0.04   1.30  10.7   20.6   0     1.05   2.4  2.3    2.4    3.07 yes    yes
+ss_hot_lv   0.421 0.06   2.78  19.2   36.9   0     2.27   2.6  2.5    2.5    3.12 yes    yes
+ff_hot_lv   0.467 0.16   1.33  14.1   27.2   0     0.58   1.7  1.8    1.3    3.61 yes    yes
+ff_cold_hv  0.400 0.10   0.77  8.27   16.0   0     0.37   1.7  1.6    1.2    3.53 yes    yes
+ff_cold_lv  0.359 0.08   1.59  10.1   19.3   0     0.90   1.7  1.7    1.2    3.59 yes    yes
+ff_hot_wcs  0.474 0.14   0.83  11.9   23.2   0     0.32   1.9  2.0    1.5    3.10 yes    yes
+ss_cold_bcs 0.337 0.02   3.47  15.2   29.1   0     8.86   2.0  2.0    1.9    3.57 yes    yes
+sf_cold_lv  0.351 0.04   2.17  12.2   23.4   0     2.06   2.1  2.1    1.5    3.33 yes    yes
+fs_cold_lv  0.346 0.04   2.65  12.0   22.9   0     2.27   2.0  2.0    1.9    3.32 yes    yes
+=========== ===== ====== ===== ====== ====== ===== ====== ==== ====== ====== ==== ====== =======
+
+The corners are ss at 1.32 V and -20 C, ss at 1.08 V and 85 C, ff at 1.08 V and 85 C, ff at 1.32 V and
+1.08 V at -20 C (all with the process's own passive corner), ff with wcs passives at 1.32 V and 85 C, ss
+with bcs passives at 1.08 V and -20 C, and sf and fs with typical passives at 1.08 V and -20 C. The offset
+change here has no mismatch. The comparator decides without error at every crossing. The slowest 1 mV
+decision is 3.5 ns (ss with bcs passives), and the highest switch resistance is 8.9 kOhm at the same corner.
 
 Capacitor array, drivers and switches
 -------------------------------------
