@@ -134,9 +134,8 @@ C {lab_pin.sym} 530 -240 0 0 {name=l57 sig_type=std_logic lab=LATN}
 C {lab_pin.sym} 570 -270 0 1 {name=l58 sig_type=std_logic lab=LATP}
 C {lab_pin.sym} 570 -210 0 1 {name=l59 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 570 -240 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {2u/0.26u: sets the regeneration speed; the area keeps
-its threshold spread, referred through the first stage,
-under 0.2 mV of offset change} 470 -195 0 0 0.2 0.2 {}
+T {2u/0.26u: sets the regeneration speed. The area holds
+its share of the offset change near 0.16 mV (1 sigma)} 470 -195 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 850 -240 0 0 {name=MLNN l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 830 -240 0 0 {name=l61 sig_type=std_logic lab=LATP}
@@ -152,10 +151,9 @@ C {lab_pin.sym} 570 -10 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 570 -40 0 1 {name=l68 sig_type=std_logic lab=VSS}
 T {6u/0.4u: conducts from about one threshold on INTN, so
 the latch fires before the input pair leaves saturation.
-Its threshold spread is divided by a first-stage gain that
-rises with common mode, so a small device moved the offset
-by up to 3.5 mV over 0 to 0.55 V; 2.4 um2 brings it near 0.35 mV
-(1 sigma). The gate adds about 20 fF to INTN} 470 5 0 0 0.2 0.2 {}
+Its threshold spread reaches the input through a gain that
+rises with common mode, so at 2u/0.13u it moved the offset
+over 0 to 0.55 V. 2.4 um2 holds that near 0.35 mV (1 sigma)} 470 5 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 850 -40 0 0 {name=MLIN l=0.4u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 830 -40 0 0 {name=l69 sig_type=std_logic lab=INTP}
