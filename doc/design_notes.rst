@@ -203,6 +203,29 @@ with bcs passives at 1.08 V and -20 C, and sf and fs with typical passives at 1.
 change here has no mismatch. The comparator decides without error at every crossing. The slowest 1 mV
 decision is 3.5 ns (ss with bcs passives), and the highest switch resistance is 8.9 kOhm at the same corner.
 
+Mismatch on the record
+----------------------
+
+``make mismatch`` runs the whole-circuit record at tt over fixed mismatch seeds (``signoff sim ... record
+--samples 5``, two runs at once) and tables each run's figures. signoff also runs the record without
+mismatch. Each run took about 24 minutes of wall time with the machine shared. Figures from the schematic at
+commit c1d37c7:
+
+=========== ============= ========= ========= ========== ==========
+run         code error    fallbacks recovered power (uW) lowest LSB
+            (LSB)                                        node (V)
+=========== ============= ========= ========= ========== ==========
+no mismatch 0.66          1         1         7.09       0.045
+seed 1      0.73          1         1         7.08       0.045
+seed 2      0.54          1         1         7.11       0.045
+seed 3      0.97          1         1         7.08       0.045
+seed 4      still running
+seed 5      still running
+=========== ============= ========= ========= ========== ==========
+
+Every finished seed keeps the record within 1 LSB of its best-fit line and takes and leaves its fallback.
+Power over the record rose from 6.23 to 7.09 uW at tt with the larger comparator, well inside 25 uW.
+
 Capacitor array, drivers and switches
 -------------------------------------
 
