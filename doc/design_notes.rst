@@ -211,20 +211,21 @@ Mismatch on the record
 mismatch. Each run took about 24 minutes of wall time with the machine shared. Figures from the schematic at
 commit c1d37c7:
 
-=========== ============= ========= ========= ========== ==========
-run         code error    fallbacks recovered power (uW) lowest LSB
-            (LSB)                                        node (V)
-=========== ============= ========= ========= ========== ==========
-no mismatch 0.66          1         1         7.09       0.045
-seed 1      0.73          1         1         7.08       0.045
-seed 2      0.54          1         1         7.11       0.045
-seed 3      0.97          1         1         7.08       0.045
-seed 4      still running
-seed 5      still running
-=========== ============= ========= ========= ========== ==========
+=========== ========== ========= ========= ========== ==========
+run         code error fallbacks recovered power (uW) lowest LSB
+            (LSB)                                     node (V)
+=========== ========== ========= ========= ========== ==========
+no mismatch 0.66       1         1         7.09       0.045
+seed 1      0.73       1         1         7.08       0.045
+seed 2      0.54       1         1         7.11       0.045
+seed 3      0.97       1         1         7.08       0.045
+seed 4      0.85       1         1         7.15       0.045
+seed 5      0.67       1         1         7.10       0.044
+=========== ========== ========= ========= ========== ==========
 
-Every finished seed keeps the record within 1 LSB of its best-fit line and takes and leaves its fallback.
-Power over the record rose from 6.23 to 7.09 uW at tt with the larger comparator, well inside 25 uW.
+Every seed keeps the record within 1 LSB of its best-fit line (worst 0.97 LSB, seed 3) and takes and leaves
+its fallback, and no run failed.
+Power over the record at tt rose from 6.23 to 7.09 uW with the larger comparator, well inside 25 uW.
 
 Capacitor array, drivers and switches
 -------------------------------------
