@@ -18,10 +18,7 @@ Va2 alpha2_src 0 0
 Va1 alpha1_src 0 {vdd}
 Va0 alpha0_src 0 0
 
-* Gear and half of ngspice's own truncation tolerance for circuits with XSPICE devices (trtol 0.5): with a
-* looser one, the last inverter of a settle line switches inside one long step and the run stops on
-* "timestep too small" (doc/design_notes.rst).
-.option method=gear reltol=1e-4 abstol=1e-10 trtol=0.5
+.include benches/adc_options.inc
 
 .control
 set num_threads=1
@@ -31,7 +28,6 @@ save v(clks) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(do
 + v(valid) v(pred) v(forced) v(sath) v(satl) v(vdda_src) v(vddd_src) v(vref_src) i(vdda) i(vddd) i(vref)
 + v(xadc.lsbp) v(xadc.lsbn) v(xadc.topp) v(xadc.topn)
 tran 5n 13.02u
-rusage all
 if length(time) < 100
   quit 1
 end
