@@ -13,11 +13,7 @@ JOBS ?= $(shell nproc)
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-<<<<<<< HEAD
-.PHONY: all netlists cosim stimuli layout kit-rules clkgen-schematic clkgen-sweep record test clean
-=======
-.PHONY: all netlists cosim stimuli record mismatch crossings test clean
->>>>>>> comp
+.PHONY: all netlists cosim stimuli layout kit-rules clkgen-schematic clkgen-sweep record mismatch crossings test clean
 
 all: netlists cosim stimuli layout
 
@@ -87,23 +83,7 @@ record: all
 	signoff sim signoff/adc.toml record --corner tt
 	column -s, -t build/signoff/adc.sim.record/spec/record/tt/record_samples.csv
 
-<<<<<<< HEAD
-# the clock generator under the whole-circuit options over 80 supplies and the three corners; not part of CI
-SWEEP_JOBS ?= 3
-clkgen-sweep: netlists
-	tclsh scripts/clkgen_sweep.tcl $(SWEEP_JOBS)
-=======
-# SWEEPS OUTSIDE CI
-# Each writes a table of its runs beside them, failures included.
-SAMPLES ?= 5
-JOBS ?= 3
-
-mismatch: all
-	tclsh scripts/mismatch.tcl $(SAMPLES) $(JOBS) build/signoff/mismatch
-
-crossings: all
-	tclsh scripts/crossings.tcl $(JOBS) build/signoff/crossings
->>>>>>> comp
+.PHONY: all netlists cosim stimuli layout kit-rules clkgen-schematic clkgen-sweep record mismatch crossings test clean
 
 # CHECKS
 test: all
