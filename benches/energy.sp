@@ -39,6 +39,7 @@ wrdata energy_pred.txt v(clks) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(do
 alterparam conventional = 1
 reset
 tran 5n 25.02u
+rusage all
 if length(time) < 100
   quit 1
 end

@@ -28,6 +28,7 @@ save v(clks) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(do
 + v(valid) v(pred) v(forced) v(sath) v(satl) v(vdda_src) v(vddd_src) v(vref_src) i(vdda) i(vddd) i(vref)
 + v(xadc.lsbp) v(xadc.lsbn) v(xadc.topp) v(xadc.topn)
 tran 5n 25.02u
+rusage all
 if length(time) < 100
   quit 1
 end

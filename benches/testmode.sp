@@ -37,6 +37,7 @@ source testmode_centres.ngs
 * WINDOWS
 reset
 tran 5n 27.01u
+rusage all
 if length(time) < 100
   quit 1
 end

@@ -245,7 +245,7 @@ three corners.
 Crossings
 ---------
 
-``make crossings`` runs the block benches once at the corners of ``signoff/crossings.toml``, a configuration
+``make crossings`` runs the block benches once at the corners of ``sweeps/crossings.toml``, a configuration
 that includes no locked file, and writes the table below. The comparator, switch and parasitic rows there
 repeat the specification's or the block targets. The settle columns compare the clock generator's short and
 long delays with the array's settling at the same corner. All figures are from the schematic (run of

@@ -27,7 +27,7 @@ set report {}
 foreach sweep $sweeps {
     lassign $sweep corner first last count
     set out build/signoff/clkgen_sweep/$corner
-    set command [list signoff sim -j $jobs --out $out signoff/clkgen_sweep.toml clkgen_sweep \
+    set command [list signoff sim -j $jobs --out $out sweeps/clkgen_sweep.toml clkgen_sweep \
         --corner $corner --at vdd=[join [supplies $first $last $count] ,]]
     # signoff exits non-zero when any run fails; the logs below decide
     catch {exec {*}$command 2>@1} output

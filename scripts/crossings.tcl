@@ -1,4 +1,4 @@
-# Each block's shortest bench once at every corner of signoff/crossings.toml, with a table of the figures.
+# Each block's shortest bench once at every corner of sweeps/crossings.toml, with a table of the figures.
 # tclsh scripts/crossings.tcl JOBS OUT
 
 lassign $argv jobs out
@@ -20,7 +20,7 @@ set columns {
 
 # RUN
 # signoff exits non-zero when a row is missed or a run stops; the table still lists every corner.
-set status [catch {exec signoff sim -j $jobs --out $out signoff/crossings.toml {*}$benches >@ stdout 2>@ stderr}]
+set status [catch {exec signoff sim -j $jobs --out $out sweeps/crossings.toml {*}$benches >@ stdout 2>@ stderr}]
 
 proc read_figures {log} {
     set found {}
@@ -38,7 +38,7 @@ proc read_figures {log} {
 }
 
 # CORNERS IN THE CONFIGURATION ORDER
-set stream [open signoff/crossings.toml]
+set stream [open sweeps/crossings.toml]
 set corners [regexp -all -inline -line {^name = "(\w+)"$} [read $stream]]
 close $stream
 set names {}
