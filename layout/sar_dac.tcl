@@ -145,6 +145,12 @@ for {set q 0} {$q < 9} {incr q} {
 rect m4 0 0 $right $top
 # No bottom-plate line runs under the top gap, so it stays open to keep the risers' load low.
 hole m4 [expr {$plate + 0.6}] [expr {[py 8] + $plate}] [expr {[px 13] - 0.6}] [py 9]
+# The gap east of a top-plate column carries only its own taps, so the shield opens there.
+for {set c 0} {$c < 12} {incr c} {
+    if {![string match TOP* [lindex $column_net $c]]} continue
+    set x [px [expr {$c + 1}]]
+    hole m4 [expr {$x + $plate}] [py 1] [expr {$x + 7.6}] [expr {[py 8] + $plate}]
+}
 
 # BOTTOM-PLATE TAPS AND TRACKS
 # Each unit's plate leaves east through a Metal5 tab, Via4, a Metal4 pad in a shield hole and Via3 to a
