@@ -181,11 +181,49 @@ another run is named.
   margin at ss_cold is 0.3 %.
 * **Top-plate parasitics above the 4 % budget (unmet).** With the sampling switches and one comparator input
   device on each plate, the share of the top plate that does not follow a reference step is 4.56 / 4.42 % at tt,
-  4.20 / 4.07 % at ss_cold and 5.00 / 4.84 % at ff_hot (P / N). The layout puts 13.8 fF (P) and 13.0 fF (N) from
-  top plate to VSS, against the 5 fF estimate, mostly from the strips and risers over the shield and the ring.
-  This is not fixed yet. The top-plate total is about 640 fF, taken from the MSB unit share (5.76 % at tt) and
-  the 36.8 fF of a unit. The gain of the steps is 0.923 at tt, 0.929 at ss_cold and 0.916 at ff_hot, which
-  leaves less headroom for a full-scale input than the schematic did.
+  4.20 / 4.07 % at ss_cold and 5.00 / 4.84 % at ff_hot (P / N) on commit 0053373. The top-plate total is about
+  640 fF, taken from the MSB unit share (5.76 % at tt) and the 36.8 fF of a unit. The gain of the steps is 0.923
+  at tt, 0.929 at ss_cold and 0.916 at ff_hot, which leaves less headroom for a full-scale input than the
+  schematic did. With the sampling switch of commit 8846968 (12.1 fF on the plate side) the share rose to 4.93 %
+  at tt, 4.55 % at ss_cold and 5.39 % at ff_hot (P side, extracted, dac_transfer bench).
+* **Where the top-plate wiring load sits.** On commit 8846968 the extraction puts 13.8 fF (P) and 13.0 fF (N)
+  from top plate to VSS. We split each top-plate net at its TopVia2 landings and read the pieces in a trial
+  extraction. Each of the four top-plate strips carries 4.0 fF, and the bar with its two risers carries 5.8 fF
+  (TOPP) and 5.0 fF (TOPN). Without the Metal4 shield a strip drops to 1.1 fF, and the TOPN bar and risers drop
+  to 1.7 fF, most of the difference being the risers' crossing of the dummy ring. At 0.16 % of share per fF,
+  meeting 4 % at ff_hot with margin needs about 11 fF less, which is nearly all of the wiring.
+* **Shield opened east of the top-plate columns.** The column gap east of a top-plate column holds only that
+  column's own Metal5 tabs, Metal4 pads and Metal3 stubs, so the shield is now open there from the first to the
+  last core row. The extraction of commit 304cb16 gives 12.8 fF (P) and 12.1 fF (N) from top plate to VSS, and
+  each LSB node loses 1.0 fF to VSS. The figures below are from the extracted layout of commit 304cb16 with
+  ``signoff sim signoff/dac.toml dac_transfer`` at each corner.
+
+  ======== =================== ===================== ==============
+  Corner   top_plate_share     lsb_array_weight      dac_transfer
+           (P / N, %)          (P / N, %)            (LSB)
+  ======== =================== ===================== ==============
+  tt       4.78 / 4.63         +0.61 / -0.50         0.43
+  ss_cold  4.41 / 4.28         +1.08 / +0.06         0.40
+  ff_hot   5.22 / 5.06         +0.04 / -1.17         0.47
+  ======== =================== ===================== ==============
+
+  top_plate_share is still above 4 % at every corner. The same bench on commit 8846968 read 4.93 / 4.79 % at
+  tt and 4.55 / 4.42 % at ss_cold.
+* **Trials that did not help.** Each was measured with ``signoff extract`` on a copy of the script and left out.
+
+  - Top-plate strips narrowed to the MIM contact array (3.8 um) over the units and to 2.0 um between rows. The
+    strip load to VSS stayed at 4.0 fF, because the Metal4 fringe below the Metal5 plate edges does not follow
+    the strip width, and the coupling to the LSB strips fell by 1.3 fF, which would upset the balance of the
+    top plate to LSB node coupling.
+  - Metal4 opened under the MIM area of one top-plate column. The strip load did not change, because the
+    Metal5 plates already hide the shield there.
+  - Metal4 opened between rows under the east half of the top-plate strips, clear of the neighbouring tracks.
+    No change (3.55 against 3.54 fF).
+
+  The remaining load is structural. The left half of each top-plate strip runs over the tracks of the LSB
+  column to its west and needs the shield, and every top-plate riser crosses the dummy ring. Meeting 4 % will
+  need a different floorplan, for example the two columns of one top plate placed side by side at the array
+  centre with the connector inside the ring, or a larger top-plate total.
 * **A driver's bus drop landed on a track.** The Metal4 drop of the P2 driver fell on the Via2 landing of a
   BOTP2 track at its own bus. The script now takes the first of two places that is clear of that bus's tracks,
   and stops with an error if neither is.
@@ -199,3 +237,7 @@ thread, with about 4600 accepted and 1100 rejected time points. In the same run 
 ``tests/faults/dac_unit_wrong_bit.patch`` failed LVS on the unit counts of XCB4 and XCB3.
 ``make kit-rules`` reports no LU.b and no wide-metal spacing violation on the built GDS. Mismatch of the weights
 has not been run yet.
+
+On commit 304cb16 ``signoff run -j 2 signoff/dac.toml`` passes DRC (10 s in the kit's KLayout deck), LVS,
+extraction and the planted fault, which LVS catches on the unit areas of XCB4 and XCB3. Its spec group stays
+open on top_plate_share alone (5.22 % at ff_hot, extracted), and ``make kit-rules`` still reports no violation.
