@@ -325,12 +325,21 @@ Capacitor array, drivers and switches
   - A thick-oxide NMOS (sg13_hv_nmos, 8 um / 0.45 um) cut the leakage change to 0.04 nA, but the switch
     then reached 837 kOhm near mid-range at ss_cold, where neither half conducts.
   - Two series NMOS with their middle node held at VSS while off keep the plate's leakage a function of the
-    plate voltage alone: 0.012 nA of change at ff_hot (``sw_ron`` prints it as ``leak_swing_na``, project
-    row ``hold_isolation``). The plate-side device then leaks towards ground with Vgs = 0, about 3.6 nA at
-    46 mV and 10.7 nA at 0.5 V at ff_hot, the same for both plates at the end of a search. The ends bench
-    with this switch (8 um pair, 12 um PMOS) read 0.03 LSB at ff_hot. The pair is 9 um each and the PMOS
-    12 um, which brings the worst on-resistance at ss_cold back to 9.7 kOhm; the switch adds 12.1 fF on the
-    plate against 9.9 fF.
+    plate voltage alone: 0.012 nA of change at ff_hot. The ends bench with this switch (8 um pair, 12 um
+    PMOS) read 0.03 LSB at ff_hot. A reading of the change found the cost: the plate-side device then leaks
+    towards ground with Vgs = 0 (3.6 nA at 46 mV, 10.7 nA at 0.5 V), so a mispredicted sample whose plates
+    sit at 0.77 V and 0.30 V for about 280 ns loses about 2 LSB (doc/design_review.rst).
+
+  The middle node is now held at VREF by a 0.5 um PMOS gated by EN, so the plate-side NMOS has its gate at
+  least one plate voltage below its source and only a plate near ground leaks, into the plate. At ff_hot
+  a held 10 mV plate still rises 7.8 mV in 185 ns whatever the input does, against 6.0 mV with the single
+  device when the input steps to 0.99 V, and a held 0.99 V plate no longer moves (-2 uV against -3.9 mV).
+  ``sw_ron`` prints the change of leakage with the input as ``leak_swing_na`` (0.0075 nA at ff_hot, project
+  row ``hold_isolation``). The pair is 9 um each and the PMOS 12 um, which holds the worst on-resistance at
+  ss_cold to 9.7 kOhm. The switch adds 12.1 fF on the plate against 9.9 fF, and its larger channels inject
+  more charge: the sampled error across the range grew from 17.7 to 23.5 mV between inputs of 0.01 and
+  0.99 V at tt, about 0.6 % of gain. On commit 347a44b (schematic array) the ends bench reads 0.00, 0.65 and
+  0.04 LSB at tt, ss_cold and ff_hot.
 
 * **Test-mode windows followed a gain trend.** At tt the TM=10 centres read 30, 30, 31, 31 for windows 0 to
   3 and 33, 33, 34, 35 for windows 12 to 15 against the line through the TM=01 codes of inputs 256 and 768.

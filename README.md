@@ -57,9 +57,9 @@ The rows of the model, the logic bench and reset test and the logic flow have no
 
 ## Getting started
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with XSPICE, xschem, Verilator, Python 3
-with numpy and pytest, and the `signoff` tool, which judges the configuration in `signoff/adc.toml` against
-the locked limits of the specification. Only a last line of `SIGNOFF PASS` from `signoff` means signed off;
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with XSPICE, xschem, Verilator, Magic, Netgen,
+Tcl, Python 3 with numpy, pytest and the klayout module (`$PYTHON_EXE`), and the `signoff` tool, which judges the configurations in `signoff/adc.toml` (the converter) and
+`signoff/dac.toml` (the drawn capacitor array) against the locked limits of the specification. Only a last line of `SIGNOFF PASS` from `signoff` means signed off;
 `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
 
 Convert the 24-sample ECG-like record at tt and print the code, mode and flags of each sample:
