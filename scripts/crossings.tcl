@@ -1,6 +1,8 @@
 # Each block's shortest bench once at every corner of sweeps/crossings.toml, with a table of the figures.
 # tclsh scripts/crossings.tcl JOBS OUT
 
+source [file join [file dirname [info script]] figures.tcl]
+
 lassign $argv jobs out
 set benches {comp_noise comp_offset comp_tran clkgen sw_ron dac_settle}
 set columns {
@@ -21,21 +23,6 @@ set columns {
 # RUN
 # signoff exits non-zero when a row is missed or a run stops; the table still lists every corner.
 set status [catch {exec signoff sim -j $jobs --out $out sweeps/crossings.toml {*}$benches >@ stdout 2>@ stderr}]
-
-proc read_figures {log} {
-    set found {}
-    if {![file exists $log]} {
-        return $found
-    }
-    set stream [open $log]
-    foreach line [split [read $stream] "\n"] {
-        if {[regexp {^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
-            dict set found $name $value
-        }
-    }
-    close $stream
-    return $found
-}
 
 # CORNERS IN THE CONFIGURATION ORDER
 set stream [open sweeps/crossings.toml]
@@ -65,7 +52,7 @@ foreach name $names {
     set row "| $name |"
     set values {}
     foreach {bench figure} $columns {
-        set found [read_figures $out/spec/$bench/$name/run.log]
+        set found [log_figures [list $out/spec/$bench/$name/run.log]]
         if {[dict exists $found $figure]} {
             set value [dict get $found $figure]
             dict set values $bench.$figure $value

@@ -1,6 +1,8 @@
 # Whole-circuit record at tt over fixed mismatch seeds, with a table of each sample's figures.
 # tclsh scripts/mismatch.tcl SAMPLES JOBS OUT
 
+source [file join [file dirname [info script]] figures.tcl]
+
 lassign $argv samples jobs out
 set figures {code_error_lsb fallbacks recovered power_uw lsb_node_min_v}
 
@@ -10,26 +12,12 @@ set status [catch {exec signoff sim -j $jobs --out $out signoff/adc.toml record 
     --samples $samples >@ stdout 2>@ stderr}]
 
 # FIGURES OF EACH RUN
-proc read_figures {folder} {
-    set found {}
-    foreach log [glob -nocomplain -directory $folder *.log] {
-        set stream [open $log]
-        foreach line [split [read $stream] "\n"] {
-            if {[regexp {^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
-                dict set found $name $value
-            }
-        }
-        close $stream
-    }
-    return $found
-}
-
 proc first_error {folder} {
     foreach log [glob -nocomplain -directory $folder *.log] {
         set stream [open $log]
         set text [read $stream]
         close $stream
-        if {[regexp -line {^.*(Timestep too small|[Ee]rror).*$} $text line]} {
+        if {[regexp -line {^.*(Timestep too small|ERROR|[Ee]rror:).*$} $text line]} {
             return [string trim $line]
         }
     }
@@ -45,7 +33,7 @@ if {[llength $folders] == 0} {
 }
 set missing 0
 foreach folder $folders {
-    set found [read_figures $folder]
+    set found [log_figures [glob -nocomplain -directory $folder *.log]]
     set cells {}
     set note ""
     foreach name $figures {
