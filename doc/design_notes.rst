@@ -349,6 +349,14 @@ Capacitor array, drivers and switches
   bow. The fit now takes four TM=01 conversions at codes 48, 304, 720 and 976 in least squares; on the
   measured bow this leaves at most 1 LSB at any centre (a numpy estimate from those conversions).
 
+* **The ripple figure counted the conventional seed as ripple.** The first conversion after reset is
+  conventional and seeds the predictor, and the ripple bench took it into the mean of its four clean codes.
+  On commit 0dbb55e the seed read 766 and the predictive codes 767 at tt (774 against 772 at ff_hot), so a
+  rippled 768 read as 1.25 LSB. Each rippled code is now held against the clean codes of its own mode; the
+  same runs then read 1.0, 1.0 and 0 LSB at tt, ss_cold and ff_hot, at the limit of 1 LSB with no margin.
+  The 1 to 2 codes between the two modes on a DC input remain, and the record and overrange benches, which
+  judge predictive codes against the fitted line and against TM=01 codes, carry them.
+
 Layout
 ------
 

@@ -189,16 +189,29 @@ def test_fallback_taken_and_recovered():
 # RIPPLE
 def test_code_shift_takes_the_worst_either_side():
     valid = [True] * 8
-    assert code_shift([768, 768, 768, 768, 768, 770, 767, 768], valid)[0] == pytest.approx(2)
-    assert code_shift([768, 768, 768, 768, 768, 767, 770, 768], valid)[0] == pytest.approx(2)
-    assert code_shift([768, 768, 768, 768, 765, 768, 769, 768], valid)[0] == pytest.approx(3)
+    pred = [True] * 8
+    assert code_shift([768, 768, 768, 768, 768, 770, 767, 768], valid, pred)[0] == pytest.approx(2)
+    assert code_shift([768, 768, 768, 768, 768, 767, 770, 768], valid, pred)[0] == pytest.approx(2)
+    assert code_shift([768, 768, 768, 768, 765, 768, 769, 768], valid, pred)[0] == pytest.approx(3)
+
+
+def test_code_shift_holds_each_mode_to_its_own_clean_codes():
+    valid = [True] * 8
+    pred = [False, True, True, True, True, True, True, True]
+    # a conventional seed two codes low is no ripple
+    assert code_shift([766, 768, 768, 768, 768, 769, 768, 768], valid, pred) == (pytest.approx(1), pytest.approx(768))
+    # nor two codes high
+    assert code_shift([770, 768, 768, 768, 767, 768, 768, 768], valid, pred)[0] == pytest.approx(1)
+    # a rippled conventional code with no clean conventional code before it
+    with pytest.raises(MeasureError):
+        code_shift([768, 768, 768, 768, 768, 768, 768, 768], valid, [True] * 7 + [False])
 
 
 def test_code_shift_fails_without_codes():
     with pytest.raises(MeasureError):
-        code_shift([768] * 8, [True] * 7 + [False])
+        code_shift([768] * 8, [True] * 7 + [False], [True] * 8)
     with pytest.raises(MeasureError):
-        code_shift([768] * 4, [True] * 4)
+        code_shift([768] * 4, [True] * 4, [True] * 4)
 
 
 # OVERRANGE
