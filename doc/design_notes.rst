@@ -153,6 +153,63 @@ Whole-circuit simulation
   gmin and source stepping fail and ngspice's transient operating point takes over, which ``signoff`` notes.
   The first sample edge comes 0.7 us after the reset ends, and the figures start at that sample.
 
+* **CPU time of the CI sign-off.** The sign-off run of ``.ci/run`` on a clean clone of commit 0dbb55e
+  (eight cores, ``signoff run -j 8``) printed these analysis times from ``rusage all``, in seconds of one
+  thread. The machine also carried other simulations for part of the run, so the figures are upper bounds.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - bench
+       - tt
+       - ss_cold
+       - ff_hot
+     * - ramp (16 conversions)
+       - 641
+       - 715
+       - 582
+     * - record (24)
+       - 823
+       - 881
+       - 756
+     * - ripple (20)
+       - 649
+       - 713
+       - 607
+     * - overrange (9)
+       - 396
+       - 437
+       - 363
+     * - ends (12)
+       - 473
+       - 501
+       - 418
+     * - fullscale (4)
+       - 165
+       - 176
+       - 153
+     * - testmode (4 fit, then 52 at 2 MS/s)
+       - 1729
+       -
+       -
+     * - energy (the record twice)
+       - 1140
+       -
+       -
+     * - comp_offset (ten seeds a corner)
+       - 528 for all 30 runs
+       -
+       -
+     * - dac_transfer (``signoff/dac.toml``)
+       - 78 for the three corners
+       -
+       -
+
+  The sum is about 215 CPU-minutes, with comp_noise, sw_ron and the planted comparator fault (a few
+  minutes, no ``rusage`` line) on top, against 150 CPU-minutes, and a record conversion costs 33 s of one
+  thread at tt against 15 s. Both stand in ``signoff/pending`` (simulation_cost). The wall time of that
+  sign-off was 45 minutes for ``signoff/adc.toml``, because testmode and energy start last.
+
 Comparator
 ----------
 

@@ -28,32 +28,43 @@ standard cell (sg13g2_stdcell) on VDDD.
 
 ## Results
 
-Every figure below is from the schematic, with the kit's transistors and estimated wire loads; no layout
-and no model exist yet. Each comes from one run of `signoff sim signoff/adc.toml BENCH --corner CORNER` on the
-decks of this revision (BENCH is the bench named in the row); `make test` runs them all again. tt is 1.2 V and
-27 C, ss_cold 1.08 V and -20 C, ff_hot 1.32 V and 85 C.
+The converter's figures below are from the schematic, with the kit's transistors; the capacitor array is
+simulated from its schematic, which no longer carries wire-load estimates now that it is drawn, and its
+extracted netlist is judged on its own in `signoff/dac.toml` (see `signoff/pending` for why the converter
+does not simulate it yet). No model exists yet. Every figure comes from the sign-off run of `.ci/run` on a
+clean clone of commit 0dbb55e; the one later change to a figure is the ripple measurement (commit b71f14d),
+whose values are those of the same runs. tt is 1.2 V and 27 C, ss_cold 1.08 V and -20 C, ff_hot 1.32 V and
+85 C.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| conversion_typical: code error of the full-scale ramp after best-fit offset and gain | at most 2 LSB at tt | 0.90 LSB | | | ramp |
-| conversion | at most 3 LSB | 0.90 LSB | 0.79 LSB | 0.71 LSB | ramp |
-| codes reached by the ramp from 16 to 1008 | (printed) | 24 to 999 | 27 to 996 | 19 to 1004 | ramp |
-| record_error_typical: code error of the 24-sample record | at most 2 LSB at tt | 0.50 LSB | | | record |
-| record_error | at most 3 LSB | 0.50 LSB | 0.57 LSB | 0.74 LSB | record |
+| conversion_typical: code error of the full-scale ramp after best-fit offset and gain | at most 2 LSB at tt | 0.98 LSB | | | ramp |
+| conversion | at most 3 LSB | 0.98 LSB | 1.62 LSB | 0.65 LSB | ramp |
+| codes reached by the ramp from 16 to 1008 | (printed) | 15 to 1008 | 21 to 1002 | 9 to 1016 | ramp |
+| record_error_typical: code error of the 24-sample record | at most 2 LSB at tt | 1.20 LSB | | | record |
+| record_error | at most 3 LSB | 1.20 LSB | 0.73 LSB | 0.48 LSB | record |
 | fallback_taken: forced episodes in the record | at least 1 | 1 | 1 | 1 | record |
 | fallback_recovered: predictive mode resumed after it | at least 1 | 1 | 1 | 1 | record |
 | predictive codes in the record (of 24) | (printed) | 17 | 17 | 17 | record |
-| power over the record | at most 25 uW at tt | 6.23 uW | 4.95 uW | 9.28 uW | record |
-| supply_ripple: code shift under supply ripple | at most 1 LSB | 1 LSB | 0 LSB | 0 LSB | ripple |
-| test_mode_window: TM=10 code error against the TM=01 fit | at most 3 LSB at tt | 3 LSB | | | testmode |
+| power over the record | at most 25 uW at tt | 6.50 uW | 5.21 uW | 9.62 uW | record |
+| supply_ripple: code shift under supply ripple | at most 1 LSB | 1 LSB | 1 LSB | 0 LSB | ripple |
+| test_mode_window: TM=10 code error against the TM=01 fit | at most 3 LSB at tt | 1 LSB | | | testmode |
 | test_mode_flags: wrong SATH, SATL, PRED or FORCED | 0 at tt | 0 | | | testmode |
-| comparator_noise: worst of 0, 0.25 and 0.5 V common mode | at most 0.6 mV rms | 0.41 mV | 0.34 mV | 0.49 mV | comp_noise |
-| energy_ratio: predictive against conventional energy (stretch) | at most 0.8 at tt | 0.857 (missed; stretch, gates nothing) | | | energy |
-| overrange (project row): far-off predictions against TM=01 codes | at most 3 LSB | 0 LSB | 0 LSB | 1 LSB | overrange |
-| lsb_node (project row): lowest LSB node voltage over the record | at least 0 V | 0.044 V | 0.048 V | 0.043 V | record |
+| comparator_noise: worst of 0, 0.25 and 0.5 V common mode | at most 0.6 mV rms | 0.41 mV | 0.32 mV | 0.48 mV | comp_noise |
+| comparator_offset_change (project row): worst of ten seeds over 0 to 0.55 V | at most 3 mV | 1.72 mV | 1.72 mV | 1.97 mV | comp_offset |
+| energy_ratio: predictive against conventional energy (stretch) | at most 0.8 at tt | 0.833 (missed; stretch, gates nothing) | | | energy |
+| overrange (project row): far-off predictions against TM=01 codes | at most 3 LSB | 1 LSB | 0 LSB | 2 LSB | overrange |
+| range_ends (project row): predictive codes near codes 12 and 1010 | at most 1 LSB | 0.00 LSB | 0.65 LSB | 0.04 LSB | ends |
+| full_scale (project row): codes left at +-1.0 V, TM=01 | at least 1 | 0 (missed) | 6 | 0 (missed) | fullscale |
+| hold_isolation (project row): leakage change of the off switch with its input | at most 0.7 nA | 0.0006 nA | 0.00004 nA | 0.0075 nA | sw_ron |
+| lsb_node (project row): lowest LSB node voltage over the record | at least 0 V | 0.035 V | 0.038 V | 0.034 V | record |
 
-The rows of the model, the logic bench and reset test and the logic flow have no bench yet; they stand in
-`signoff/pending` with the parts still to be built.
+The drawn array (`signoff/dac.toml`, extracted): dac_transfer reads 0.43, 0.40 and 0.47 LSB at tt, ss_cold and
+ff_hot (at most 3 LSB), the LSB-array weight lies within +0.61/-0.50 %, +1.08/+0.06 % and +0.04/-1.17 %
+(within 1.5 %), DRC and LVS pass and the planted layout fault is caught, and the top-plate parasitic share
+reads 4.41 to 5.22 % against its 4 % budget (missed, pending). The rows of the model, the logic bench and
+reset test and the logic flow have no bench yet; they stand in `signoff/pending` with the parts still to be
+built.
 
 ## Getting started
 
