@@ -83,8 +83,6 @@ record: all
 	signoff sim signoff/adc.toml record --corner tt
 	column -s, -t build/signoff/adc.sim.record/spec/record/tt/record_samples.csv
 
-.PHONY: all netlists cosim stimuli layout kit-rules clkgen-schematic clkgen-sweep record mismatch crossings test clean
-
 # CHECKS
 test: all
 	python3 -m pytest -q tests

@@ -20,15 +20,15 @@ def code_shift(codes, valid, pred, clean=CLEAN):
         raise MeasureError(f"need more than {clean} conversions with a mode each, got {codes.size}")
     if not np.all(valid):
         raise MeasureError("a conversion gave no code")
+    # modes in order conventional, predictive, so the predictive reference is returned where there is one
     worst = 0.0
-    references = {}
     for mode in np.unique(pred[clean:]):
         own = codes[:clean][pred[:clean] == mode]
         if own.size == 0:
             raise MeasureError(f"no clean {'predictive' if mode else 'conventional'} conversion to compare with")
-        references[bool(mode)] = own.mean()
-        worst = max(worst, float(np.max(np.abs(codes[clean:][pred[clean:] == mode] - own.mean()))))
-    return worst, references.get(True, references.get(False))
+        reference = own.mean()
+        worst = max(worst, float(np.max(np.abs(codes[clean:][pred[clean:] == mode] - reference))))
+    return worst, reference
 
 
 def main():

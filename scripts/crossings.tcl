@@ -77,9 +77,4 @@ foreach name $names {
     }
     lappend rows $row
 }
-set table [join $rows "\n"]
-set stream [open $out/crossings.md w]
-puts $stream $table
-close $stream
-puts $table
-exit [expr {$status || $missing}]
+finish_table $rows $out/crossings.md [expr {$status || $missing}]

@@ -15,3 +15,13 @@ proc log_figures {logs} {
     }
     return $found
 }
+
+# Writes the table rows to a file and prints them; ends the runner with a failing status when the sweep did.
+proc finish_table {rows path failed} {
+    set table [join $rows "\n"]
+    set stream [open $path w]
+    puts $stream $table
+    close $stream
+    puts $table
+    exit [expr {$failed ? 1 : 0}]
+}

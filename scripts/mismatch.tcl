@@ -49,9 +49,4 @@ foreach folder $folders {
     }
     lappend rows "| [file tail $folder] | [join $cells { | }] | $note |"
 }
-set table [join $rows "\n"]
-set stream [open $out/mismatch.md w]
-puts $stream $table
-close $stream
-puts $table
-exit [expr {$status || $missing}]
+finish_table $rows $out/mismatch.md [expr {$status || $missing}]
