@@ -54,9 +54,9 @@ build/stimuli/testmode.spice: PERIOD := 500e-9
 
 stimuli: build/stimuli/dac_transfer.spice
 
-build/stimuli/dac_transfer.spice: scripts/dac_transfer_stimulus.py measure/dac_transfer.py
+build/stimuli/dac_transfer.spice: scripts/dac_transfer_stimulus.tcl
 	mkdir -p build/stimuli
-	python3 scripts/dac_transfer_stimulus.py $@
+	tclsh scripts/dac_transfer_stimulus.tcl $@
 
 build/stimuli/%.spice: tests/cases/%.txt scripts/stimulus.tcl
 	mkdir -p build/stimuli

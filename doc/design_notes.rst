@@ -510,6 +510,18 @@ thread, with about 4600 accepted and 1100 rejected time points. In the same run 
 ``make kit-rules`` reports no LU.b and no wide-metal spacing violation on the built GDS. Mismatch of the weights
 has not been run yet.
 
+* **Array weights under mismatch.** ``measure/dac_transfer.py`` rebuilds the converter's transfer from the 18
+  measured bit steps and the 31 window presets. A slow -1 dBFS sine in predictive mode, each code converted in
+  the window of its own value, then gives an rms code error after best-fit offset and gain. The SNDR budget
+  leaves 0.23 LSB rms for it: 54 dB on a -1 dBFS sine allows 0.644 LSB rms in all, and noise with a 3 mV
+  comparator offset change already takes 0.600 LSB (54.6 dB). The project row ``array_sine_error`` holds it at
+  ten fixed seeds a corner. On the layout of commit 21372d1 (extracted, ``signoff sim signoff/dac.toml
+  dac_transfer``, 21.7 s of analysis a run) it reads 0.191 / 0.183 / 0.217 LSB at tt / ss_cold / ff_hot
+  without mismatch, and 0.159 to 0.251, 0.149 to 0.240 and 0.187 to 0.275 LSB over the seeds, so 10 of the 30
+  samples miss. Most of the nominal error is a bow of the preset steps against the bit steps, up to -0.6 LSB
+  at k = +-15 at tt. The largest deviation of any code from the line (``weight_inl_lsb``) is printed beside it
+  (0.54 / 0.64 / 0.71 LSB without mismatch). The 30 runs add about 11 CPU-minutes to the sign-off.
+
 On commit 304cb16 ``signoff run -j 2 signoff/dac.toml`` passes DRC (10 s in the kit's KLayout deck), LVS,
 extraction and the planted fault, which LVS catches on the unit areas of XCB4 and XCB3. Its spec group stays
 open on top_plate_share alone (5.22 % at ff_hot, extracted), and ``make kit-rules`` still reports no violation.

@@ -21,6 +21,8 @@ READ_VREF = 20e-9
 SAMPLED = 0.95    # every preset keeps the lowered plate above ground from here
 BITS = (8, 7, 6, 5, 4, 3, 2, 1, 0)
 MSB = (8, 7, 6, 5)
+LSB_BITS = (4, 3, 2, 1, 0)
+SINE_AMPLITUDE = 10 ** (-1 / 20)   # -1 dBFS
 PINS = [f"D{side}{bit}" for side in "PN" for bit in BITS]
 
 
@@ -75,6 +77,54 @@ def worst(values):
     return max(values, key=abs)
 
 
+# TRANSFER REBUILT FROM THE WEIGHTS
+def search_levels(codes, weight_p, weight_n, bits):
+    """Differential input at the centre of each code's bin for a monotonic search over the given bits.
+
+    The capacitor of weight 2**bit moves on the side that the decision before it found higher.
+    """
+    codes = np.asarray(codes)
+    level = np.zeros(codes.shape)
+    for bit in bits:
+        higher = (codes >> (bit + 1)) & 1
+        level += np.where(higher == 1, weight_p[bit], -weight_n[bit])
+    last = (weight_p[0] + weight_n[0]) / 2
+    return level + ((codes & 1) - 0.5) * last
+
+
+def line_error(codes, levels):
+    """Deviation of each level from the best-fit line through all of them, in LSB of that line."""
+    offset, gain = best_fit(codes, levels)
+    return (levels - (offset + gain * codes)) / gain
+
+
+def rebuilt_inl(weight_p, weight_n, presets):
+    """Largest error of every conventional and every windowed code against one line, in LSB.
+
+    Weights and presets are differential steps in LSB; presets[k] is the step of window k's preset.
+    """
+    codes = np.arange(1024)
+    levels = [search_levels(codes, weight_p, weight_n, BITS)]
+    all_codes = [codes]
+    window = np.arange(64)
+    for k, step in presets.items():
+        levels.append(-step + search_levels(window, weight_p, weight_n, LSB_BITS))
+        all_codes.append(480 + 32 * k + window)
+    return float(np.max(np.abs(line_error(np.concatenate(all_codes), np.concatenate(levels)))))
+
+
+def sine_rms_error(weight_p, weight_n, presets, amplitude=SINE_AMPLITUDE, points=8192):
+    """Rms code error of a slow sine in predictive mode, each code converted in the window of its own value."""
+    codes = np.arange(1024)
+    k = np.clip(np.round((codes - 512) / 32), -15, 15).astype(int)
+    levels = np.array([-presets[window] for window in k])
+    levels = levels + search_levels(codes - 480 - 32 * k, weight_p, weight_n, LSB_BITS)
+    error = line_error(codes, levels)
+    phase = 2 * np.pi * np.arange(points) / points
+    sine = np.clip(np.round(511.5 + amplitude * 512 * np.sin(phase)), 0, 1023).astype(int)
+    return float(np.sqrt(np.mean(error[sine] ** 2)))
+
+
 def transfer_figures(table):
     vref = sample(table, "v(vref)", FIRST - BEFORE)
     if not 0.5 < vref < 1.5:
@@ -99,6 +149,13 @@ def transfer_figures(table):
         errors.append(lsb_weight_error(weights))
         figures[f"lsb_weight_err_{side.lower()}_pct"] = errors[-1]
     figures["lsb_weight_err_pct"] = worst(errors)
+
+    in_lsb = {name: step / lsb for (name, _, _), step in zip(states(), measured)}
+    weight_p = {bit: abs(in_lsb[f"P{bit}"]) for bit in BITS}
+    weight_n = {bit: abs(in_lsb[f"N{bit}"]) for bit in BITS}
+    presets = {k: in_lsb[f"k{k}"] for k in range(-15, 16)}
+    figures["weight_inl_lsb"] = rebuilt_inl(weight_p, weight_n, presets)
+    figures["sine_error_rms_lsb"] = sine_rms_error(weight_p, weight_n, presets)
 
     step_time = vref_step_time()
     vref_before = sample(table, "v(vref)", step_time - BEFORE)

@@ -1,10 +1,15 @@
+import re
+import subprocess
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from measure import dac_transfer as bench
-from measure.dac_transfer import transfer_figures
+from measure.dac_transfer import rebuilt_inl, search_levels, sine_rms_error, transfer_figures
 from measure.waveform import MeasureError, read_table
 
+ROOT = Path(__file__).resolve().parent.parent
 VREF = 1.0
 LSB = VREF / 512
 
@@ -51,6 +56,8 @@ def test_ideal_array_has_no_code_error():
     assert figures["share_n0_pct"] == pytest.approx(0.92 * 100 / 512, rel=1e-3)
     assert abs(figures["lsb_weight_err_pct"]) < 0.01
     assert figures["lsb_node_min_v"] == pytest.approx(0.55)
+    assert figures["weight_inl_lsb"] < 0.01
+    assert figures["sine_error_rms_lsb"] < 0.01
 
 
 def test_one_heavy_bit_shows_as_code_error():
@@ -77,6 +84,39 @@ def test_states_cover_every_bit_and_preset():
     assert presets["k11"] == ({"DP8", "DP6", "DP5"}, -352)
     assert presets["k-6"] == ({"DN7", "DN6"}, 192)
     assert presets["k0"] == (set(), 0)
+
+
+# TRANSFER REBUILT FROM THE WEIGHTS
+IDEAL = {bit: 2.0 ** bit for bit in bench.BITS}
+IDEAL_PRESETS = {k: -32.0 * k for k in range(-15, 16)}
+
+
+def test_search_levels_take_each_side_by_its_decision():
+    heavy_p = {bit: 1.5 * weight for bit, weight in IDEAL.items()}
+    # all ones moves every P capacitor; all zeros every N one
+    assert search_levels([1023], heavy_p, IDEAL, bench.BITS)[0] == pytest.approx(1.5 * 511 + 0.5 * 1.25)
+    assert search_levels([0], heavy_p, IDEAL, bench.BITS)[0] == pytest.approx(-511 - 0.5 * 1.25)
+    assert search_levels([1023, 0], IDEAL, IDEAL, bench.BITS) == pytest.approx([511.5, -511.5])
+
+
+def test_alternating_preset_errors_give_one_lsb():
+    # every other window preset one LSB high, the rest one LSB low: a 64-code square pattern
+    presets = {k: step + (1.0 if k % 2 else -1.0) for k, step in IDEAL_PRESETS.items()}
+    assert sine_rms_error(IDEAL, IDEAL, presets) == pytest.approx(1.0, abs=0.05)
+    assert rebuilt_inl(IDEAL, IDEAL, presets) == pytest.approx(1.0, abs=0.05)
+
+
+def test_scaled_array_has_no_rebuilt_error():
+    scaled = {bit: 0.9 * weight for bit, weight in IDEAL.items()}
+    presets = {k: 0.9 * step for k, step in IDEAL_PRESETS.items()}
+    assert sine_rms_error(scaled, scaled, presets) < 1e-9
+    assert rebuilt_inl(scaled, scaled, presets) < 1e-9
+
+
+def test_heavy_msb_moves_conventional_codes_only():
+    heavy = {**IDEAL, 8: 258.0}
+    assert sine_rms_error(heavy, IDEAL, IDEAL_PRESETS) < 1e-9
+    assert 1.0 < rebuilt_inl(heavy, IDEAL, IDEAL_PRESETS) < 2.0
 
 
 # WEIGHTS AND PARASITICS
@@ -121,3 +161,25 @@ def test_missing_column_fails():
     del table["v(lsbn)"]
     with pytest.raises(MeasureError):
         transfer_figures(table)
+
+
+# STIMULUS
+def test_stimulus_follows_the_schedule(tmp_path):
+    output = tmp_path / "dac_transfer.spice"
+    subprocess.run(["tclsh", str(ROOT / "scripts" / "dac_transfer_stimulus.tcl"), str(output)], check=True)
+    sources = {}
+    for line in output.read_text().splitlines():
+        match = re.match(r"V(\w+) \S+ 0 pwl\((.*)\)$", line)
+        if match:
+            fields = match.group(2).split()
+            sources[match.group(1)] = list(zip(map(float, fields[0::2]), fields[1::2]))
+    for pin in bench.PINS:
+        rises = [time for (time, value), (_, before) in zip(sources[pin][1:], sources[pin]) if value != before]
+        starts = [bench.FIRST + bench.PERIOD * index
+                  for index, (_, pins, _) in enumerate(bench.states()) if pin in pins]
+        assert rises[0::2] == pytest.approx([start + bench.EDGE for start in starts], abs=1e-15)
+        assert rises[1::2] == pytest.approx([start + bench.ON + bench.EDGE for start in starts], abs=1e-15)
+    assert sources["SW"][2][0] == pytest.approx(bench.TRACK_END + bench.EDGE)
+    assert sources["E32"][2][0] == pytest.approx(bench.ENABLE + bench.EDGE)
+    assert sources["REF"][1][0] == pytest.approx(bench.vref_step_time())
+    assert sources["REF"][2][1] == "{vref+0.05}"
