@@ -37,21 +37,30 @@ set bridge_l 5.395               ;# sized on the first extraction, with its LSB 
 set pitch_x 8.0
 set pitch_y 7.6
 set plate 6.1                   ;# unit MIM plus 0.6 Metal5 enclosure
-set top_gap 11.4                ;# core top row to the top ring row: bridge taps and TopVia2 landings
+set top_gap 11.4                ;# core top row to the top ring row: bridge taps and top-plate landings
+set centre_x 1.6                ;# wider gaps at the array centre, where the TOPN TopMetal1 jumper passes
+set centre_y 1.9
 set columns 14
 set rows 10
 
-proc px {g} { global pitch_x; return [expr {$g * $pitch_x}] }
-proc py {q} {
-    global pitch_y top_gap
-    if {$q < 9} { return [expr {$q * $pitch_y}] }
-    return [expr {8 * $pitch_y + $top_gap}]
+proc px {g} {
+    global pitch_x centre_x
+    return [expr {$g * $pitch_x + ($g >= 7 ? $centre_x : 0)}]
 }
+proc py {q} {
+    global pitch_y top_gap centre_y
+    if {$q < 9} { return [expr {$q * $pitch_y + ($q >= 5 ? $centre_y : 0)}] }
+    return [expr {8 * $pitch_y + $centre_y + $top_gap}]
+}
+set right [expr {[px 13] + $plate}]
+set top [expr {[py 9] + $plate}]
 
-# Core columns by top-plate net, mirrored about the array centre.
-# Each top-plate column has an LSB column of its own side on one flank and of the other side on the
-# other, so the wiring coupling from top plate to LSB node cancels between the two sides.
-set column_net {LSBP LSBN TOPP LSBP TOPN LSBN LSBN TOPN LSBP TOPP LSBN LSBP}
+# Mirror image about the vertical centre line
+proc mx {x} { global right; return [expr {$right - $x}] }
+proc rect_mirrored {layer x1 y1 x2 y2} { rect $layer [mx $x2] $y1 [mx $x1] $y2 }
+
+# Core columns 4 to 7 hold both top-plate arrays, the others the LSB arrays, one net a column.
+set column_net {LSBN LSBP LSBN LSBP TOP TOP TOP TOP LSBP LSBN LSBP LSBN}
 
 # COMMON-CENTROID ASSIGNMENT
 # Slot (c, r) pairs with (11 - c, 7 - r), so every pair of equal units shares the array centre.
@@ -61,20 +70,32 @@ proc place_pair {c r net} {
     set slot([expr {11 - $c}],[expr {7 - $r}]) $net
 }
 
-proc fill_half {primary side} {
-    global slot
-    if {[llength $primary] == 1} {
-        # MSB columns: 8 pairs for 8, 4, 2, 1 units and the bridge
-        set c [lindex $primary 0]
-        foreach r {0 1 2 3 4 5 6} {
-            if {$r % 2 == 0} { set bit 8 } elseif {$r % 4 == 1} { set bit 7 } else { set bit 6 }
-            place_pair $c $r BOT$side$bit
+# Top-plate arrays in 2 x 4 blocks: TOPP upper left and lower right, TOPN upper right and lower left.
+# Each LSBP column beside the blocks faces four rows of each top plate, so the coupling from a top plate
+# to LSBP adds equally to both plates and cancels in the differential weight.
+# Upper-left block of TOPP: column, row, bit. The bridge sits at the top-left corner next to an LSBP
+# column; its mirror holds the weight-32 unit. TOPN is the left-right mirror image.
+set top_primary {4 7 B  4 6 8  4 5 7  4 4 8  5 7 8  5 6 6  5 5 8  5 4 7}
+foreach {c r bit} $top_primary {
+    set mc [expr {11 - $c}]
+    set mr [expr {7 - $r}]
+    foreach {side sc} [list P $c N $mc] {
+        set sm [expr {11 - $sc}]
+        set top_net($sc,$r) TOP$side
+        set top_net($sm,$mr) TOP$side
+        if {$bit eq "B"} {
+            set slot($sc,$r) BRIDGE$side
+            set slot($sm,$mr) BOT32$side
+        } else {
+            set slot($sc,$r) BOT$side$bit
+            set slot($sm,$mr) BOT$side$bit
         }
-        set slot($c,7) BRIDGE
-        set slot([expr {11 - $c}],0) [expr {$side eq "P" ? "BOT32P" : "BOT32N"}]
-        return
     }
-    # LSB columns: 16 pairs for 16, 8, 4, 2, 1 units and the terminating unit
+}
+
+# LSB columns: 16 pairs for 16, 8, 4, 2, 1 units and the terminating unit
+proc fill_lsb {primary side} {
+    global slot top_net
     for {set k 0} {$k < 16} {incr k} {
         set c [lindex $primary [expr {$k / 8}]]
         set r [expr {$k % 8}]
@@ -84,12 +105,15 @@ proc fill_half {primary side} {
     }
     set slot([lindex $primary 1],7) BOT${side}0
     set slot([expr {11 - [lindex $primary 1]}],0) VREF
+    foreach c $primary {
+        for {set r 0} {$r < 8} {incr r} {
+            set top_net($c,$r) LSB$side
+            set top_net([expr {11 - $c}],$r) LSB$side
+        }
+    }
 }
-
-fill_half {9} P
-fill_half {7} N
-fill_half {0 3} P
-fill_half {1 5} N
+fill_lsb {3 1} P
+fill_lsb {2 0} N
 
 # CAPACITOR UNITS
 set index 0
@@ -97,7 +121,7 @@ for {set c 0} {$c < 12} {incr c} {
     for {set r 0} {$r < 8} {incr r} {
         set x [px [expr {$c + 1}]]
         set y [py [expr {$r + 1}]]
-        set length [expr {$slot($c,$r) eq "BRIDGE" ? $bridge_l : $unit}]
+        set length [expr {[string match BRIDGE* $slot($c,$r)] ? $bridge_l : $unit}]
         device cap_cmim C[incr index] $x $y w $unit l $length guard 0
     }
 }
@@ -111,8 +135,6 @@ foreach cell $ring {
     device cap_cmim D[incr index] [px $g] [py $q] w $unit l $unit guard 0
 }
 
-set right [expr {[px 13] + $plate}]
-set top [expr {[py 9] + $plate}]
 rect m5 0 0 $right $plate
 rect m5 0 [py 9] $right $top
 rect m5 0 0 $plate $top
@@ -122,10 +144,14 @@ rect m6 0.8 [expr {[py 9] + 0.8}] [expr {$right - 0.8}] [expr {$top - 0.8}]
 rect m6 0.8 0.8 [expr {$plate - 0.8}] [expr {$top - 0.8}]
 rect m6 [expr {[px 13] + 0.8}] 0.8 [expr {$right - 0.8}] [expr {$top - 0.8}]
 
+# The top-plate risers cross the top ring row in the gaps after grid columns 5 and 7.
+set exit_gaps {5 7}
+
 # TopVia1 and Via4 in the ring gaps, clear of the MIM contacts
 for {set g 0} {$g < $columns - 1} {incr g} {
     set x [expr {[px $g] + $plate + 0.64}]
     foreach q {0 9} {
+        if {$q == 9 && $g in $exit_gaps} continue
         set y [py $q]
         rect via5 $x [expr {$y + 1.5}] [expr {$x + 0.62}] [expr {$y + 2.12}]
         rect via4 [expr {$x + 0.11}] [expr {$y + 4.0}] [expr {$x + 0.51}] [expr {$y + 4.4}]
@@ -141,21 +167,18 @@ for {set q 0} {$q < 9} {incr q} {
 }
 
 # SHIELD
-# Metal4 on VSS under the whole array keeps the top-plate strips away from the bottom-plate tracks below.
+# Metal4 on VSS under the LSB columns and the ring keeps the LSB strips away from the bottom-plate tracks.
 rect m4 0 0 $right $top
 # No bottom-plate line runs under the top gap, so it stays open to keep the risers' load low.
 hole m4 [expr {$plate + 0.6}] [expr {[py 8] + $plate}] [expr {[px 13] - 0.6}] [py 9]
-# The gap east of a top-plate column carries only its own taps, so the shield opens there.
-for {set c 0} {$c < 12} {incr c} {
-    if {![string match TOP* [lindex $column_net $c]]} continue
-    set x [px [expr {$c + 1}]]
-    hole m4 [expr {$x + $plate}] [py 1] [expr {$x + 7.6}] [expr {[py 8] + $plate}]
-}
+# The top-plate blocks carry only their own tracks, under their Metal5 plates, so they need no shield.
+hole m4 [expr {[px 4] + $plate}] [expr {$plate + 0.3}] [expr {[px 9] - 0.6}] [expr {[py 8] + $plate}]
 
 # BOTTOM-PLATE TAPS AND TRACKS
-# Each unit's plate leaves east through a Metal5 tab, Via4, a Metal4 pad in a shield hole and Via3 to a
-# Metal3 stub, which lands on its net's Metal2 track. Tracks run down under the shield to the buses.
-set track_x0 7.7
+# Each unit's plate leaves through a Metal5 tab, Via4, a Metal4 pad in a shield hole and Via3 to a Metal3
+# stub, which lands on its net's Metal2 track under the neighbouring column. Tracks run down to the buses.
+# The LSB columns west of the blocks tap west, every other column east, so no LSB track runs under a
+# top-plate block.
 set track_pitch 0.6
 set bottom_nets {BOTP8 BOTP7 BOTP6 BOT32P BOTP4 BOTP3 BOTP2 BOTP1 BOTP0
     BOTN8 BOTN7 BOTN6 BOT32N BOTN4 BOTN3 BOTN2 BOTN1 BOTN0 VREF}
@@ -169,25 +192,37 @@ set tracks {}
 
 for {set c 0} {$c < 12} {incr c} {
     set x [px [expr {$c + 1}]]
+    set west [expr {$c <= 3}]
     set nets {}
     for {set r 0} {$r < 8} {incr r} {
         set net $slot($c,$r)
-        if {$net eq "BRIDGE"} continue
+        if {[string match BRIDGE* $net]} continue
         if {$net ni $nets} { lappend nets $net }
         set k [lsearch $nets $net]
         set y [py [expr {$r + 1}]]
-        set tx [expr {$x + $track_x0 + $track_pitch * $k}]
-        rect m5 [expr {$x + $plate}] [expr {$y + 0.4}] [expr {$x + 7.0}] [expr {$y + 1.0}]
-        hole m4 [expr {$x + 5.85}] [expr {$y - 0.1}] [expr {$x + 8.05}] [expr {$y + 1.5}]
-        rect via4 [expr {$x + 6.45}] [expr {$y + 0.5}] [expr {$x + 6.85}] [expr {$y + 0.9}]
-        rect m4 [expr {$x + 6.45}] [expr {$y + 0.5}] [expr {$x + 7.45}] [expr {$y + 0.9}]
-        rect via3 [expr {$x + 7.05}] [expr {$y + 0.5}] [expr {$x + 7.45}] [expr {$y + 0.9}]
-        rect m3 [expr {$x + 7.05}] [expr {$y + 0.5}] [expr {$tx + 0.3}] [expr {$y + 0.9}]
+        if {$west} {
+            set tx [expr {$x - 1.9 - $track_pitch * $k}]
+            rect m5 [expr {$x - 0.9}] [expr {$y + 0.4}] $x [expr {$y + 1.0}]
+            hole m4 [expr {$x - 1.95}] [expr {$y - 0.1}] [expr {$x + 0.25}] [expr {$y + 1.5}]
+            rect via4 [expr {$x - 0.75}] [expr {$y + 0.5}] [expr {$x - 0.35}] [expr {$y + 0.9}]
+            rect m4 [expr {$x - 1.35}] [expr {$y + 0.5}] [expr {$x - 0.35}] [expr {$y + 0.9}]
+            rect via3 [expr {$x - 1.35}] [expr {$y + 0.5}] [expr {$x - 0.95}] [expr {$y + 0.9}]
+            rect m3 $tx [expr {$y + 0.5}] [expr {$x - 0.95}] [expr {$y + 0.9}]
+        } else {
+            set tx [expr {[px [expr {$c + 2}]] - 0.3 + $track_pitch * $k}]
+            rect m5 [expr {$x + $plate}] [expr {$y + 0.4}] [expr {$x + 7.0}] [expr {$y + 1.0}]
+            hole m4 [expr {$x + 5.85}] [expr {$y - 0.1}] [expr {$x + 8.05}] [expr {$y + 1.5}]
+            rect via4 [expr {$x + 6.45}] [expr {$y + 0.5}] [expr {$x + 6.85}] [expr {$y + 0.9}]
+            rect m4 [expr {$x + 6.45}] [expr {$y + 0.5}] [expr {$x + 7.45}] [expr {$y + 0.9}]
+            rect via3 [expr {$x + 7.05}] [expr {$y + 0.5}] [expr {$x + 7.45}] [expr {$y + 0.9}]
+            rect m3 [expr {$x + 7.05}] [expr {$y + 0.5}] [expr {$tx + 0.3}] [expr {$y + 0.9}]
+        }
         rect via2 $tx [expr {$y + 0.55}] [expr {$tx + 0.3}] [expr {$y + 0.85}]
         set track_top($c,$net) [expr {$y + 0.85}]
+        set track_x($c,$net) $tx
     }
     foreach net $nets {
-        set tx [expr {$x + $track_x0 + $track_pitch * [lsearch $nets $net]}]
+        set tx $track_x($c,$net)
         set yb $bus_y($net)
         rect m2 $tx $yb [expr {$tx + 0.3}] $track_top($c,$net)
         rect via2 $tx [expr {$yb + 0.05}] [expr {$tx + 0.3}] [expr {$yb + 0.35}]
@@ -195,39 +230,92 @@ for {set c 0} {$c < 12} {incr c} {
     }
 }
 
-# TOP-PLATE STRIPS
-# One TopMetal1 strip over each core column joins its MIM contacts and ends in a TopVia2 landing.
+# LSB STRIPS
+# One TopMetal1 strip over each LSB column joins its MIM contacts and ends in a TopVia2 landing.
 set strip_top [expr {[py 8] + 10.4}]
 for {set c 0} {$c < 12} {incr c} {
+    if {[lindex $column_net $c] eq "TOP"} continue
     set x [px [expr {$c + 1}]]
     rect m6 [expr {$x + 0.8}] [expr {[py 1] + 0.8}] [expr {$x + 5.3}] $strip_top
     rect via6 [expr {$x + 1.95}] [expr {[py 8] + 8.0}] [expr {$x + 4.15}] [expr {[py 8] + 10.2}]
 }
 
-# Bridge bottom plates: a Metal5 tap from the west edge to TopVia1 under the neighbouring LSB strip
-foreach c {9 7} {
+# TOP-PLATE BLOCKS
+# The kit's MIM cell carries its own TopMetal1 pad. Links join the pads of a block down its columns, over
+# the east part of each row gap, clear of the tracks under the west part.
+foreach {c r0 r1} {4 4 7  5 4 7  6 0 3  7 0 3  4 0 3  5 0 3  6 4 7  7 4 7} {
     set x [px [expr {$c + 1}]]
-    set xl [px $c]
-    set y [py 8]
-    rect m5 $x [expr {$y + 6.0}] [expr {$x + 0.6}] [expr {$y + 7.7}]
-    rect m5 [expr {$xl + 1.5}] [expr {$y + 6.7}] [expr {$x + 0.6}] [expr {$y + 7.7}]
-    rect via5 [expr {$xl + 2.74}] [expr {$y + 6.89}] [expr {$xl + 3.36}] [expr {$y + 7.51}]
+    for {set r $r0} {$r < $r1} {incr r} {
+        rect m6 [expr {$x + 3.66}] [expr {[py [expr {$r + 1}]] + 5.0}] [expr {$x + 5.3}] \
+            [expr {[py [expr {$r + 2}]] + 1.1}]
+    }
+}
+# One link across the column gap of each block
+foreach {c r} {4 5  6 2  4 2  6 5} {
+    set xa [px [expr {$c + 1}]]
+    set xb [px [expr {$c + 2}]]
+    set y [py [expr {$r + 1}]]
+    rect m6 [expr {$xa + 5.0}] [expr {$y + 1.5}] [expr {$xb + 1.1}] [expr {$y + 4.5}]
 }
 
-# TOP-PLATE CONNECTORS
-# TopMetal2 risers cross the ring; nested TopMetal1 bars join TOPN, TOPP and LSBP, and LSBN runs on TopMetal2.
-set riser_bottom [expr {[py 8] + 8.0}]
-set level(TOPN) [expr {$top + 2.7}]
-set level(TOPP) [expr {$level(TOPN) + 4.4}]
-set level(LSBP) [expr {$level(TOPP) + 12.0}]
+# Centre crossing: TOPN joins its blocks on TopMetal1 through the widened gaps, TOPP on TopMetal2 above it.
+set x5 [px 6]
+set x6 [px 7]
+set y3 [py 4]
+set y4 [py 5]
+set xc [expr {($x5 + 5.3 + $x6 + 0.8) / 2.0}]
+set yc [expr {($y3 + 5.3 + $y4 + 0.8) / 2.0}]
+set w2 0.82
+rect m6 [expr {$x5 + 3.66}] [expr {$y3 + 5.0}] [expr {$x5 + 5.3}] [expr {$yc + $w2}]
+rect m6 [expr {$x5 + 3.66}] [expr {$yc - $w2}] [expr {$xc + $w2}] [expr {$yc + $w2}]
+rect m6 [expr {$xc - $w2}] [expr {$yc - $w2}] [expr {$xc + $w2}] [expr {$y4 + 2.44}]
+rect m6 [expr {$xc - $w2}] [expr {$y4 + 0.8}] [expr {$x6 + 1.5}] [expr {$y4 + 2.44}]
+rect via6 [expr {$x5 + 3.4}] [expr {$y4 + 0.8}] [expr {$x5 + 5.3}] [expr {$y4 + 2.7}]
+rect via6 [expr {$x6 + 0.8}] [expr {$y3 + 3.4}] [expr {$x6 + 2.7}] [expr {$y3 + 5.3}]
+rect m7 [expr {$x5 + 3.4}] [expr {$y3 + 3.1}] [expr {$x6 + 2.7}] [expr {$y4 + 2.7}]
+
+# Bridge bottom plates: a Metal5 tap to TopVia1 under the nearest strip of the own LSB node
+set y [py 8]
+set xb [px 5]
+set xl [px 4]
+rect m5 $xb [expr {$y + 6.0}] [expr {$xb + 0.6}] [expr {$y + 7.7}]
+rect m5 [expr {$xl + 1.5}] [expr {$y + 6.7}] [expr {$xb + 0.6}] [expr {$y + 7.7}]
+rect via5 [expr {$xl + 2.74}] [expr {$y + 6.89}] [expr {$xl + 3.36}] [expr {$y + 7.51}]
+set xb [px 8]
+set xr [px 10]
+rect m5 [expr {$xb + $plate - 0.6}] [expr {$y + 6.0}] [expr {$xb + $plate}] [expr {$y + 7.7}]
+rect m5 [expr {$xb + $plate - 0.6}] [expr {$y + 6.7}] [expr {$xr + 4.6}] [expr {$y + 7.7}]
+rect via5 [expr {$xr + 2.74}] [expr {$y + 6.89}] [expr {$xr + 3.36}] [expr {$y + 7.51}]
+
+# TOP-PLATE EXITS
+# Each top plate leaves its upper block on TopMetal1 and crosses the ring on TopMetal2 where the ring's
+# TopMetal1, Metal5 and Metal4 are cut, so the riser sees no VSS plate below it.
+# A 1 um strip of Metal5 and Metal4 at the outer edge of the ring keeps the ring in one piece.
+set pin_top [expr {$top + 4.4}]
+set xr [expr {[px 5] + $plate - 0.05}]
+foreach {draw side} {rect P rect_mirrored N} {
+    $draw m6 [expr {[px 5] + 0.8}] [expr {[py 8] + 4.8}] [expr {[px 6] + 2.5}] [expr {[py 8] + 7.6}]
+    $draw via6 [expr {$xr + 0.05}] [expr {[py 8] + 5.6}] [expr {$xr + 1.95}] [expr {[py 8] + 7.5}]
+    $draw m7 $xr [expr {[py 8] + 5.5}] [expr {$xr + 2.0}] $pin_top
+}
+foreach g $exit_gaps {
+    hole m6 [expr {[px $g] + 5.3}] [expr {[py 9] + 0.8}] [expr {[px [expr {$g + 1}]] + 0.8}] [expr {$top - 0.8}]
+    hole m5 [expr {[px $g] + $plate}] [py 9] [px [expr {$g + 1}]] [expr {$top - 1.0}]
+    hole m4 [expr {[px $g] + $plate - 0.5}] [py 9] [expr {[px [expr {$g + 1}]] + 0.5}] [expr {$top - 1.0}]
+}
+pin TOPP m7 $xr [expr {$pin_top - 2.0}] [expr {$xr + 2.0}] $pin_top
+pin TOPN m7 [mx [expr {$xr + 2.0}]] [expr {$pin_top - 2.0}] [mx $xr] $pin_top
+
+# LSB CONNECTORS
+# TopMetal2 risers cross the ring; LSBP joins on a TopMetal1 bar, LSBN on a TopMetal2 bar above it.
+set level(LSBP) [expr {$pin_top + 4.6}]
 set level(LSBN) [expr {$level(LSBP) + 5.0}]
-# TOPN runs one column past its risers, so each top-plate bar crosses two LSB risers of either side.
-array set span {TOPN {3 8} TOPP {2 9} LSBP {0 11} LSBN {1 10}}
-foreach net {TOPN TOPP LSBP LSBN} {
+array set span {LSBP {1 10} LSBN {0 11}}
+foreach net {LSBP LSBN} {
     for {set c 0} {$c < 12} {incr c} {
         if {[lindex $column_net $c] ne $net} continue
         set x [px [expr {$c + 1}]]
-        rect m7 [expr {$x + 1.85}] $riser_bottom [expr {$x + 4.25}] [expr {$level($net) + 2.4}]
+        rect m7 [expr {$x + 1.85}] [expr {[py 8] + 8.0}] [expr {$x + 4.25}] [expr {$level($net) + 2.4}]
         if {$net ne "LSBN"} {
             rect via6 [expr {$x + 1.95}] [expr {$level($net) + 0.1}] [expr {$x + 4.15}] [expr {$level($net) + 2.3}]
         }
@@ -249,8 +337,9 @@ pin BOT32P m3 $bus_left $bus_y(BOT32P) [expr {$bus_left + 0.4}] [expr {$bus_y(BO
 pin BOT32N m3 $bus_left $bus_y(BOT32N) [expr {$bus_left + 0.4}] [expr {$bus_y(BOT32N) + 0.4}]
 
 # DRIVERS
-# Per driver: MN1 (D) and MN2 (EN) in series to VSS, MP1 (D) and MP2 (ENB) in series to VREF.
-# Each device has two 1 um (NMOS) or 2 um (PMOS) fingers, the schematic's total width.
+# The gated weight-32 driver: MN1 (D) and MN2 (EN) in series to VSS, MP1 (D) and MP2 (ENB) in series to
+# VREF, each device with two 1 um (NMOS) or 2 um (PMOS) fingers. Every other driver is an inverter of one
+# 1 um NMOS and one 2 um PMOS finger, with OUT in the same place.
 set drv_pitch 6.0
 set drv_x0 1.0
 set drv_y0 [expr {$bus_bottom - 10.0}]
@@ -260,12 +349,11 @@ set row_right [expr {$drv_x0 + $drv_pitch * [llength $drivers] + 0.5}]
 
 proc via1_at {x y} { rect via1 $x $y [expr {$x + 0.26}] [expr {$y + 0.26}] }
 
-proc driver {x0 y0 side bit} {
+proc gated_driver {x0 y0 side bit} {
     set xa [expr {$x0 + 1.5}]
     set xb [expr {$x0 + 3.3}]
     set yn [expr {$y0 + 2.1}]
     set yp [expr {$y0 + 4.96}]
-    set gated [expr {$bit == 5}]
 
     device sg13_lv_nmos MN1$side$bit [expr {$xa - 0.66}] [expr {$yn - 0.775}] w 1 l 0.13 nf 2 guard 0 topc 1 botc 0
     device sg13_lv_nmos MN2$side$bit [expr {$xb - 0.66}] [expr {$yn - 0.775}] w 1 l 0.13 nf 2 guard 0 topc 1 botc 0
@@ -302,21 +390,40 @@ proc driver {x0 y0 side bit} {
     rect via2 [expr {$xb - 0.1}] [expr {$yp + 0.5}] [expr {$xb + 0.1}] [expr {$yp + 0.7}]
     rect m3 [expr {$xb - 0.15}] [expr {$yn - 0.35}] [expr {$xb + 0.15}] [expr {$y0 + 8.45}]
 
-    # EN and ENB gates, tied to VREF and VSS unless gated
+    # EN and ENB gates
     rect m1 [expr {$xb - 0.47}] [expr {$yn + 0.52}] [expr {$x0 + 4.6}] [expr {$yn + 0.73}]
     rect m2 [expr {$xb - 0.355}] [expr {$yn + 0.48}] [expr {$xb + 0.355}] [expr {$yn + 0.77}]
     rect m1 [expr {$xb - 0.47}] [expr {$yp - 1.23}] [expr {$xb + 0.47}] [expr {$yp - 1.02}]
     rect m2 [expr {$xb - 0.355}] [expr {$yp - 1.27}] [expr {$x0 + 5.25}] [expr {$yp - 0.98}]
-    if {$gated} {
-        rect m1 [expr {$x0 + 4.3}] [expr {$yn + 0.4}] [expr {$x0 + 4.7}] [expr {$yn + 0.85}]
-        via1_at [expr {$x0 + 4.37}] [expr {$yn + 0.5}]
-        rect m2 [expr {$x0 + 4.35}] [expr {$y0 - 2.6}] [expr {$x0 + 4.65}] [expr {$yn + 0.81}]
-        rect m2 [expr {$x0 + 4.95}] [expr {$y0 - 3.4}] [expr {$x0 + 5.25}] [expr {$yp - 0.98}]
-    } else {
-        rect m1 [expr {$x0 + 4.3}] [expr {$yn + 0.52}] [expr {$x0 + 4.6}] [expr {$y0 + 7.0}]
-        rect m2 [expr {$x0 + 4.95}] [expr {$y0 + 0.45}] [expr {$x0 + 5.25}] [expr {$yp - 0.98}]
-        via1_at [expr {$x0 + 4.97}] [expr {$y0 + 0.5}]
-    }
+    rect m1 [expr {$x0 + 4.3}] [expr {$yn + 0.4}] [expr {$x0 + 4.7}] [expr {$yn + 0.85}]
+    via1_at [expr {$x0 + 4.37}] [expr {$yn + 0.5}]
+    rect m2 [expr {$x0 + 4.35}] [expr {$y0 - 2.6}] [expr {$x0 + 4.65}] [expr {$yn + 0.81}]
+    rect m2 [expr {$x0 + 4.95}] [expr {$y0 - 3.4}] [expr {$x0 + 5.25}] [expr {$yp - 0.98}]
+}
+
+proc inverter {x0 y0 side bit} {
+    set xc [expr {$x0 + 3.3}]
+    set yn [expr {$y0 + 2.1}]
+    set yp [expr {$y0 + 4.96}]
+
+    device sg13_lv_nmos MN$side$bit [expr {$xc - 0.405}] [expr {$yn - 0.775}] w 1 l 0.13 nf 1 guard 0 topc 1 botc 0
+    device sg13_lv_pmos MP$side$bit [expr {$xc - 0.715}] [expr {$yp - 1.275}] w 2 l 0.13 nf 1 guard 0 topc 0 botc 1
+
+    # sources to the rails on Metal1
+    rect m1 [expr {$xc - 0.385}] [expr {$y0 + 0.4}] [expr {$xc - 0.125}] $yn
+    rect m1 [expr {$xc - 0.385}] $yp [expr {$xc - 0.125}] [expr {$y0 + 7.0}]
+
+    # D joins both gate contacts and leaves on Metal2
+    rect m1 [expr {$xc - 0.215}] [expr {$yn + 0.52}] [expr {$xc + 0.215}] [expr {$yp - 1.02}]
+    rect m2 [expr {$xc - 0.1}] [expr {$yn + 0.48}] [expr {$xc + 0.1}] [expr {$yp - 0.98}]
+    rect m2 [expr {$x0 + 0.15}] [expr {$y0 + 3.1}] [expr {$xc + 0.1}] [expr {$y0 + 3.4}]
+    rect m2 [expr {$x0 + 0.15}] [expr {$y0 - 1.0}] [expr {$x0 + 0.45}] [expr {$y0 + 3.4}]
+    pin D$side$bit m2 [expr {$x0 + 0.15}] [expr {$y0 - 1.0}] [expr {$x0 + 0.45}] [expr {$y0 - 0.6}]
+
+    # OUT joins the drains on Metal3
+    rect via2 [expr {$xc + 0.155}] [expr {$yn - 0.3}] [expr {$xc + 0.355}] [expr {$yn - 0.1}]
+    rect via2 [expr {$xc + 0.155}] [expr {$yp + 0.3}] [expr {$xc + 0.355}] [expr {$yp + 0.5}]
+    rect m3 [expr {$xc + 0.105}] [expr {$yn - 0.35}] [expr {$xc + 0.405}] [expr {$y0 + 8.45}]
 }
 
 set i 0
@@ -324,7 +431,7 @@ foreach name $drivers {
     set side [string index $name 0]
     set bit [string index $name 1]
     set x0 [expr {$drv_x0 + $drv_pitch * $i}]
-    driver $x0 $drv_y0 $side $bit
+    if {$bit == 5} { gated_driver $x0 $drv_y0 $side $bit } else { inverter $x0 $drv_y0 $side $bit }
     set net [expr {$bit == 5 ? "BOT32$side" : "BOT$side$bit"}]
     # The drop to the bus takes the first place clear of that bus's own track landings.
     set xd [expr {$x0 + 3.15}]
