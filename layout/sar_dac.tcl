@@ -33,7 +33,7 @@ proc device {kind name x y args} {
 # ARRAY GRID
 # Grid columns 0 and 13 and grid rows 0 and 9 hold the dummy ring. Core column c sits in grid column c + 1.
 set unit 4.9
-set bridge_l 5.395               ;# sized on the first extraction, with its LSB node parasitics
+set bridge_l 5.425               ;# centres the LSB-array weight over the corners of the extracted array
 set pitch_x 8.0
 set pitch_y 7.6
 set plate 6.1                   ;# unit MIM plus 0.6 Metal5 enclosure
@@ -123,6 +123,9 @@ for {set c 0} {$c < 12} {incr c} {
         set y [py [expr {$r + 1}]]
         set length [expr {[string match BRIDGE* $slot($c,$r)] ? $bridge_l : $unit}]
         device cap_cmim C[incr index] $x $y w $unit l $length guard 0
+        # Each bottom plate is widened to 0.3 um from its neighbours in a row and 0.5 um in a column, so the
+        # fringe of the TopMetal1 pads ends on the unit's own bottom plate rather than on the substrate.
+        rect m5 [expr {$x - 0.7}] [expr {$y - 0.55}] [expr {$x + $plate + 0.7}] [expr {$y + $length + 1.2 + 0.55}]
     }
 }
 
@@ -135,10 +138,10 @@ foreach cell $ring {
     device cap_cmim D[incr index] [px $g] [py $q] w $unit l $unit guard 0
 }
 
-rect m5 0 0 $right $plate
+rect m5 0 0 $right [expr {$plate + 0.55}]
 rect m5 0 [py 9] $right $top
-rect m5 0 0 $plate $top
-rect m5 [px 13] 0 $right $top
+rect m5 0 0 [expr {$plate + 0.7}] $top
+rect m5 [expr {[px 13] - 0.7}] 0 $right $top
 rect m6 0.8 0.8 [expr {$right - 0.8}] [expr {$plate - 0.8}]
 rect m6 0.8 [expr {[py 9] + 0.8}] [expr {$right - 0.8}] [expr {$top - 0.8}]
 rect m6 0.8 0.8 [expr {$plate - 0.8}] [expr {$top - 0.8}]
@@ -278,20 +281,20 @@ rect m7 [expr {$x5 + 3.4}] [expr {$y3 + 3.1}] [expr {$x6 + 2.7}] [expr {$y4 + 2.
 set y [py 8]
 set xb [px 5]
 set xl [px 4]
-rect m5 $xb [expr {$y + 6.0}] [expr {$xb + 0.6}] [expr {$y + 7.7}]
-rect m5 [expr {$xl + 1.5}] [expr {$y + 6.7}] [expr {$xb + 0.6}] [expr {$y + 7.7}]
-rect via5 [expr {$xl + 2.74}] [expr {$y + 6.89}] [expr {$xl + 3.36}] [expr {$y + 7.51}]
+rect m5 $xb [expr {$y + 6.0}] [expr {$xb + 0.6}] [expr {$y + 8.0}]
+rect m5 [expr {$xl + 1.5}] [expr {$y + 7.0}] [expr {$xb + 0.6}] [expr {$y + 8.0}]
+rect via5 [expr {$xl + 2.74}] [expr {$y + 7.19}] [expr {$xl + 3.36}] [expr {$y + 7.81}]
 set xb [px 8]
 set xr [px 10]
-rect m5 [expr {$xb + $plate - 0.6}] [expr {$y + 6.0}] [expr {$xb + $plate}] [expr {$y + 7.7}]
-rect m5 [expr {$xb + $plate - 0.6}] [expr {$y + 6.7}] [expr {$xr + 4.6}] [expr {$y + 7.7}]
-rect via5 [expr {$xr + 2.74}] [expr {$y + 6.89}] [expr {$xr + 3.36}] [expr {$y + 7.51}]
+rect m5 [expr {$xb + $plate - 0.6}] [expr {$y + 6.0}] [expr {$xb + $plate}] [expr {$y + 8.0}]
+rect m5 [expr {$xb + $plate - 0.6}] [expr {$y + 7.0}] [expr {$xr + 4.6}] [expr {$y + 8.0}]
+rect via5 [expr {$xr + 2.74}] [expr {$y + 7.19}] [expr {$xr + 3.36}] [expr {$y + 7.81}]
 
 # TOP-PLATE EXITS
 # Each top plate leaves its upper block on TopMetal1 and crosses the ring on TopMetal2 where the ring's
 # TopMetal1, Metal5 and Metal4 are cut, so the riser sees no VSS plate below it.
 # A 1 um strip of Metal5 and Metal4 at the outer edge of the ring keeps the ring in one piece.
-set pin_top [expr {$top + 4.4}]
+set pin_top [expr {$top + 2.0}]
 set xr [expr {[px 5] + $plate - 0.05}]
 foreach {draw side} {rect P rect_mirrored N} {
     $draw m6 [expr {[px 5] + 0.8}] [expr {[py 8] + 4.8}] [expr {[px 6] + 2.5}] [expr {[py 8] + 7.6}]

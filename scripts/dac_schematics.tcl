@@ -4,7 +4,7 @@ cd [file dirname [file dirname [file normalize [info script]]]]
 # SIZES
 set unit_side 4.9u          ;# 36.8 fF unit
 set bridge_w 4.9u
-set bridge_l 5.395u
+set bridge_l 5.425u
 
 set msb_units {B8 8 B7 4 B6 2 B5 1}
 set lsb_units {B4 16 B3 8 B2 4 B1 2 B0 1}
@@ -127,8 +127,8 @@ which keeps the 10 fF sampling switch within the 4 % parasitic budget at ff_hot"
     incr y 140
 }
 
-note $out 0 [expr {$y - 60}] "Bridge ${bridge_w}/${bridge_l}: sized on the extracted layout, where the LSB node carries about
-40 fF to VSS, 10 fF to the other LSB node and the top-plate couplings; the top-plate load is left out because it scales both halves"
+note $out 0 [expr {$y - 60}] "Bridge ${bridge_w}/${bridge_l}: sized on the extracted layout, where the LSB node carries 21 to 28 fF
+to VSS and 23 fF to the other LSB node; the top-plate load is left out because it scales both halves"
 cmim $out CBRIDGE 0 $y TOP LSB $bridge_w $bridge_l
 incr y 140
 
