@@ -418,11 +418,111 @@ Layout
 ------
 
 sar_dac is drawn by ``layout/sar_dac.tcl`` (``make layout``, about 5 s of Magic) on a 12 x 8 core of units with a
-ring of VSS dummies, shown in ``doc/sar_dac.png``. Each core column carries one top-plate net on a TopMetal1
-strip, and every unit pairs with the unit mirrored through the array centre. Bottom plates leave through Metal5
-tabs into Metal2 tracks under a VSS Metal4 shield, and the tracks reach Metal3 buses above the row of 18 drivers.
-The figures below come from ``signoff run -j 2 signoff/dac.toml`` on commit 0053373 (extracted layout) unless
-another run is named.
+ring of VSS dummies, shown in ``doc/sar_dac.png``. Both top-plate arrays sit in core columns 4 to 7 as four
+blocks of 2 x 4 units: TOPP upper left and lower right, TOPN upper right and lower left. Every unit pairs with
+the unit mirrored through the array centre, and TOPN is the left-right mirror image of TOPP. The kit's MIM
+cell carries its own TopMetal1 pad, so a block is joined by short TopMetal1 links over its row gaps and one
+link across its column gap. TOPN joins its two blocks on TopMetal1 through the centre, where the row and
+column gaps are widened by 1.9 and 1.6 um, and TOPP crosses above it on TopMetal2. Each top plate leaves its
+upper block through the top gap and crosses the ring on a 2 um TopMetal2 riser to its pin just outside.
+
+The LSB arrays fill columns 0 to 3 and 8 to 11, one net a column, with an LSBP column on each flank of the
+blocks. Each of those columns faces four rows of each top plate, so the coupling from LSBP to the two top
+plates is equal and cancels in the differential weight. The LSB columns west of the blocks tap west and all
+other columns tap east, so no LSB track runs under a block. Bottom plates leave through Metal5 tabs into
+Metal2 tracks under the neighbouring column and reach Metal3 buses above the row of 18 drivers. A VSS Metal4
+shield lies under the LSB columns and the ring, and the blocks have none, because their tracks run under the
+Metal5 plates. Every bottom plate is widened in Metal5 to 0.5 um from the next unit in its row and 0.4 um from the next
+unit in its column.
+
+The 16 drivers that are never gated are inverters of one 1 um NMOS and one 2 um PMOS finger, and the two
+weight-32 drivers keep the gated cell with its series pairs. Both are drawn in the driver row with OUT in the
+same place.
+
+The figures below are from the extracted layout unless the schematic is named.
+
+* **Top-plate arrays in blocks at the array centre.** The column floorplan (below) spread each top plate over
+  two strips, each beside an LSB strip and over the shield, with the connector bar above the ring. In the
+  block floorplan the extraction gives 6.63 fF (P) and 6.44 fF (N) from top plate to VSS against 12.8 and
+  12.1 fF on commit 304cb16, and the top plate to LSB node couplings fall from 7 to 8 fF each to 3.05 fF
+  (TOPP to LSBP), 2.26 fF (TOPN to LSBP), 0.80 fF (TOPN to LSBN) and none from TOPP to LSBN (``signoff extract
+  signoff/dac.toml``, commit 53d6809). The differential effect of each LSB node is the same on both sides
+  (+0.79 and +0.80 fF). The dac_transfer bench on that commit read:
+
+  ======== =================== ===================== ==============
+  Corner   top_plate_share     lsb_array_weight      dac_transfer
+           (P / N, %)          (P / N, %)            (LSB)
+  ======== =================== ===================== ==============
+  tt       3.82 / 3.82         -0.81 / -0.96         0.16
+  ss_cold  3.53 / 3.53         -0.23 / -0.37         0.14
+  ff_hot   4.17 / 4.17         -1.51 / -1.67         0.27
+  ======== =================== ===================== ==============
+
+  Both rows still failed at ff_hot. The LSB nodes now face each other along six column gaps, and their
+  coupling grew from 9.8 to 23.0 fF, which lowers both LSB-array weights by about 1 % (13 fF on a node of
+  about 1.3 pF).
+* **A ring cut in two places left a floating piece.** The first block layout cut the top ring row's TopMetal1,
+  Metal5 and Metal4 under both risers, so the ring section between them lost its tie to VSS. LVS still passed,
+  because a dummy with both plates on one net is dropped, and the floating section carried 0.76 fF from each top
+  plate. The Metal5 and Metal4 of the ring now stay whole over the outer 1 um of the row.
+* **TopVia2 drawn at its cut size gets no cut.** Magic's output rule for TopVia2 needs a 0.5 um border around
+  each 0.9 um cut, and 0.9 um areas gave "no room for contacts in area". Every TopVia2 is now drawn 1.9 um square.
+* **A step between a top-plate exit and the bridge pad broke TM1.a.** The exit's TopMetal1 began 0.3 um inside
+  the bridge pad, and the step between them left a neck of about 1.0 um. The exit now spans the whole width of
+  the bridge pad.
+* **Pad fringe to the substrate.** With no shield under the blocks, most of the remaining top plate to VSS load
+  was fringe from the TopMetal1 pads and links through the gaps between the Metal5 plates. Widening every
+  bottom plate into the gaps (0.7 um east and west, 0.55 um north and south) moved that fringe onto the unit's
+  own bottom plate: 5.04 fF (P) and 4.81 fF (N) to VSS, and the LSB nodes lost 8 fF each to VSS (21.0 and
+  27.7 fF). The coupling from a top pad to its own bottom plate grows from about 0.6 to 1.0 fF a
+  unit (TOPP to BOTP8 from 4.88 to 7.93 fF over 8 units), so the bit weights scale together. Ending the pins at the ring's outer edge took another 0.17 fF.
+* **Trials of the block floorplan that did not help.** Each was measured with ``signoff extract`` on a copy
+  of the script and left out.
+
+  - Shield opened under the LSBP columns beside the blocks as well: 0.10 fF less on each top plate.
+  - Metal4 removed under the bottom ring row below the blocks: 0.02 fF less.
+  - Bottom ring moved 3 um further from the core: 0.2 fF less, not worth the uneven pitch.
+  - Risers ended inside the top gap: 1.2 fF less, which is the cost of crossing the ring. The plates must
+    leave the ring, so this only measures the riser.
+  - Metal5 of the ring widened towards the core like the units' plates: no change.
+* **Bridge re-sized for the block floorplan.** After the plate widening the LSB-array weight read +0.10 /
+  -0.04 % at ss_cold, -0.45 / -0.60 % at tt and -1.11 / -1.27 % at ff_hot (P / N), 0.23 % inside the row at
+  ff_hot. The bridge went from 4.9 x 5.395 um to 4.9 x 5.425 um to centre the corners.
+* **Plain inverters for the ungated drivers.** The 16 drivers that never float had an enable pair tied on.
+  Each is now one PMOS of 2 um and one NMOS of 1 um, half the width of each device of the series pair for
+  the same on-resistance, which removes 32 MOS devices from every whole-circuit run and 96 device fingers from the extracted
+  array. ``signoff sim signoff/adc.toml dac_settle`` (schematic) reads settle_msb, settle_preset and
+  settle_return of 2.2, 2.1 and 2.0 ns at ss_cold against 2.4, 2.3 and 2.2 ns with the series pairs, and
+  1.2, 1.5 and 1.1 ns at ff_hot against 1.4, 1.6 and 1.2 ns. The reference dip at the MSB step grows from
+  5.7 to 5.9 mV at ss_cold and from 6.8 to 7.5 mV at ff_hot.
+
+On commit efe5fa9 the extraction gives 4.88 fF (P) and 4.65 fF (N) from top plate to VSS, 3.04 fF between
+the top plates, 3.51 fF from TOPP and 2.26 fF from TOPN to LSBP, 1.27 fF from TOPN to LSBN and none from TOPP
+to LSBN. The LSB nodes carry 20.8 fF (P) and 27.5 fF (N) to VSS and 22.5 fF to each other.
+``signoff run -j 2 signoff/dac.toml`` on that commit passes DRC (17 s in the kit's KLayout deck), LVS,
+extraction and the planted fault, which LVS catches on the unit areas of XCB4 and XCB3. Its spec rows read:
+
+======== =================== ===================== ============== ======
+Corner   top_plate_share     lsb_array_weight      dac_transfer   gain
+         (P / N, %)          (P / N, %)            (LSB)
+======== =================== ===================== ============== ======
+tt       3.47 / 3.47         +0.06 / -0.09         0.31           0.948
+ss_cold  3.21 / 3.21         +0.61 / +0.48         0.28           0.951
+ff_hot   3.78 / 3.78         -0.60 / -0.76         0.33           0.943
+======== =================== ===================== ============== ======
+
+The gain of the steps was 0.923, 0.929 and 0.916 on commit 0053373. The dac_transfer run takes 8.5, 7.4 and
+7.1 s of ngspice analysis time at tt, ss_cold and ff_hot (``rusage``, about 4500 accepted and 950 rejected time
+points) against 17 to 18 s with the series pairs. ``make kit-rules`` reports no LU.b and no wide-metal spacing
+violation. Mismatch of the weights has not been run yet.
+
+Column floorplan
+~~~~~~~~~~~~~~~~
+
+The entries below record the floorplan up to commit 304cb16. It had one top-plate net on a TopMetal1 strip over
+each core column, the connector bars and their risers above the ring, and the shield under the whole array.
+The figures come from ``signoff run -j 2 signoff/dac.toml`` on commit 0053373 (extracted layout) unless another
+run is named.
 
 * **Estimated wire loads cannot be matched.** The schematic's cparasitic elements have no layout device, so LVS
   cannot pass with them, and the extracted netlist already carries the wiring. The generator
@@ -451,7 +551,7 @@ another run is named.
   corners (ss_cold reads highest, ff_hot lowest). The LSB-array weight now reads +0.71 / -0.39 % at tt,
   +1.18 / +0.16 % at ss_cold and +0.16 / -1.06 % at ff_hot (P / N), against the project row of +-1.5 %. The
   margin at ss_cold is 0.3 %.
-* **Top-plate parasitics above the 4 % budget (unmet).** With the sampling switches and one comparator input
+* **Top-plate parasitics above the 4 % budget.** With the sampling switches and one comparator input
   device on each plate, the share of the top plate that does not follow a reference step is 4.56 / 4.42 % at tt,
   4.20 / 4.07 % at ss_cold and 5.00 / 4.84 % at ff_hot (P / N) on commit 0053373. The top-plate total is about
   640 fF, taken from the MSB unit share (5.76 % at tt) and the 36.8 fF of a unit. The gain of the steps is 0.923

@@ -81,8 +81,6 @@ foreach {c r bit} $top_primary {
     set mr [expr {7 - $r}]
     foreach {side sc} [list P $c N $mc] {
         set sm [expr {11 - $sc}]
-        set top_net($sc,$r) TOP$side
-        set top_net($sm,$mr) TOP$side
         if {$bit eq "B"} {
             set slot($sc,$r) BRIDGE$side
             set slot($sm,$mr) BOT32$side
@@ -95,7 +93,7 @@ foreach {c r bit} $top_primary {
 
 # LSB columns: 16 pairs for 16, 8, 4, 2, 1 units and the terminating unit
 proc fill_lsb {primary side} {
-    global slot top_net
+    global slot
     for {set k 0} {$k < 16} {incr k} {
         set c [lindex $primary [expr {$k / 8}]]
         set r [expr {$k % 8}]
@@ -105,12 +103,6 @@ proc fill_lsb {primary side} {
     }
     set slot([lindex $primary 1],7) BOT${side}0
     set slot([expr {11 - [lindex $primary 1]}],0) VREF
-    foreach c $primary {
-        for {set r 0} {$r < 8} {incr r} {
-            set top_net($c,$r) LSB$side
-            set top_net([expr {11 - $c}],$r) LSB$side
-        }
-    }
 }
 fill_lsb {3 1} P
 fill_lsb {2 0} N
@@ -123,8 +115,8 @@ for {set c 0} {$c < 12} {incr c} {
         set y [py [expr {$r + 1}]]
         set length [expr {[string match BRIDGE* $slot($c,$r)] ? $bridge_l : $unit}]
         device cap_cmim C[incr index] $x $y w $unit l $length guard 0
-        # Each bottom plate is widened to 0.3 um from its neighbours in a row and 0.5 um in a column, so the
-        # fringe of the TopMetal1 pads ends on the unit's own bottom plate rather than on the substrate.
+        # Each bottom plate is widened to 0.5 um from the next unit in its row and 0.4 um in its column, so
+        # the fringe of the TopMetal1 pads ends on the unit's own bottom plate rather than on the substrate.
         rect m5 [expr {$x - 0.7}] [expr {$y - 0.55}] [expr {$x + $plate + 0.7}] [expr {$y + $length + 1.2 + 0.55}]
     }
 }
