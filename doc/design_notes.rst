@@ -432,8 +432,8 @@ plates is equal and cancels in the differential weight. The LSB columns west of 
 other columns tap east, so no LSB track runs under a block. Bottom plates leave through Metal5 tabs into
 Metal2 tracks under the neighbouring column and reach Metal3 buses above the row of 18 drivers. A VSS Metal4
 shield lies under the LSB columns and the ring, and the blocks have none, because their tracks run under the
-Metal5 plates. Every bottom plate is widened in Metal5 to 0.5 um from the next unit in its row and 0.4 um from the next
-unit in its column.
+Metal5 plates. Every bottom plate is widened in Metal5 to 0.5 um from the next unit in its row and 0.4 um
+from the next unit in its column.
 
 The 16 drivers that are never gated are inverters of one 1 um NMOS and one 2 um PMOS finger, and the two
 weight-32 drivers keep the gated cell with its series pairs. Both are drawn in the driver row with OUT in the
@@ -444,7 +444,7 @@ The figures below are from the extracted layout unless the schematic is named.
 * **Top-plate arrays in blocks at the array centre.** The column floorplan (below) spread each top plate over
   two strips, each beside an LSB strip and over the shield, with the connector bar above the ring. In the
   block floorplan the extraction gives 6.63 fF (P) and 6.44 fF (N) from top plate to VSS against 12.8 and
-  12.1 fF on commit 304cb16, and the top plate to LSB node couplings fall from 7 to 8 fF each to 3.05 fF
+  12.1 fF on commit 304cb16, and the top plate to LSB node couplings fall from 6.6 to 7.9 fF each to 3.05 fF
   (TOPP to LSBP), 2.26 fF (TOPN to LSBP), 0.80 fF (TOPN to LSBN) and none from TOPP to LSBN (``signoff extract
   signoff/dac.toml``, commit 53d6809). The differential effect of each LSB node is the same on both sides
   (+0.79 and +0.80 fF). The dac_transfer bench on that commit read:
@@ -474,8 +474,9 @@ The figures below are from the extracted layout unless the schematic is named.
   was fringe from the TopMetal1 pads and links through the gaps between the Metal5 plates. Widening every
   bottom plate into the gaps (0.7 um east and west, 0.55 um north and south) moved that fringe onto the unit's
   own bottom plate: 5.04 fF (P) and 4.81 fF (N) to VSS, and the LSB nodes lost 8 fF each to VSS (21.0 and
-  27.7 fF). The coupling from a top pad to its own bottom plate grows from about 0.6 to 1.0 fF a
-  unit (TOPP to BOTP8 from 4.88 to 7.93 fF over 8 units), so the bit weights scale together. Ending the pins at the ring's outer edge took another 0.17 fF.
+  27.7 fF). The coupling from a top pad to its own bottom plate grows from about 0.6 to 1.0 fF a unit
+  (TOPP to BOTP8 from 4.88 to 7.93 fF over 8 units), so the bit weights scale together. Ending the pins at
+  the ring's outer edge took another 0.17 fF.
 * **Trials of the block floorplan that did not help.** Each was measured with ``signoff extract`` on a copy
   of the script and left out.
 
@@ -490,11 +491,11 @@ The figures below are from the extracted layout unless the schematic is named.
   ff_hot. The bridge went from 4.9 x 5.395 um to 4.9 x 5.425 um to centre the corners.
 * **Plain inverters for the ungated drivers.** The 16 drivers that never float had an enable pair tied on.
   Each is now one PMOS of 2 um and one NMOS of 1 um, half the width of each device of the series pair for
-  the same on-resistance, which removes 32 MOS devices from every whole-circuit run and 96 device fingers from the extracted
-  array. ``signoff sim signoff/adc.toml dac_settle`` (schematic) reads settle_msb, settle_preset and
-  settle_return of 2.2, 2.1 and 2.0 ns at ss_cold against 2.4, 2.3 and 2.2 ns with the series pairs, and
-  1.2, 1.5 and 1.1 ns at ff_hot against 1.4, 1.6 and 1.2 ns. The reference dip at the MSB step grows from
-  5.7 to 5.9 mV at ss_cold and from 6.8 to 7.5 mV at ff_hot.
+  the same on-resistance, which removes 32 MOS devices from every whole-circuit run and 96 device fingers
+  from the extracted array. ``signoff sim signoff/adc.toml dac_settle`` (schematic) reads settle_msb,
+  settle_preset and settle_return of 2.2, 2.1 and 2.0 ns at ss_cold against 2.4, 2.3 and 2.2 ns with the
+  series pairs, and 1.2, 1.5 and 1.1 ns at ff_hot against 1.4, 1.6 and 1.2 ns. The reference dip at the MSB
+  step grows from 5.7 to 5.9 mV at ss_cold and from 6.8 to 7.5 mV at ff_hot.
 
 On commit efe5fa9 the extraction gives 4.88 fF (P) and 4.65 fF (N) from top plate to VSS, 3.04 fF between
 the top plates, 3.51 fF from TOPP and 2.26 fF from TOPN to LSBP, 1.27 fF from TOPN to LSBN and none from TOPP
