@@ -495,7 +495,10 @@ The figures below are from the extracted layout unless the schematic is named.
   from the extracted array. ``signoff sim signoff/adc.toml dac_settle`` (schematic) reads settle_msb,
   settle_preset and settle_return of 2.2, 2.1 and 2.0 ns at ss_cold against 2.4, 2.3 and 2.2 ns with the
   series pairs, and 1.2, 1.5 and 1.1 ns at ff_hot against 1.4, 1.6 and 1.2 ns. The reference dip at the MSB
-  step grows from 5.7 to 5.9 mV at ss_cold and from 6.8 to 7.5 mV at ff_hot.
+  step grows from 5.7 to 5.9 mV at ss_cold and from 6.8 to 7.5 mV at ff_hot. The fullscale bench at tt
+  (schematic, ``rusage``) took 137 s of analysis time against 162 s on commit 21372d1, run side by side, with
+  about the same count of time points (23,700 against 24,000) and the same codes (0 and 1023). Its lowest LSB
+  node fell from -8 to -33 mV.
 
 On commit efe5fa9 the extraction gives 4.88 fF (P) and 4.65 fF (N) from top plate to VSS, 3.04 fF between
 the top plates, 3.51 fF from TOPP and 2.26 fF from TOPN to LSBP, 1.27 fF from TOPN to LSBN and none from TOPP
