@@ -17,27 +17,27 @@ VINN inn_src 0 PWL(0 0.5 1510n 0.5 1511n 0.21875)
 RINN inn_src inn 1k
 
 * SAMPLING
-* Track until 40 ns, then the weight-32 drivers take their bottom plates to VREF.
+* Track until 40 ns, then the weight-64 drivers take their bottom plates to VREF.
 * The second track runs from 1522 ns to 1600 ns with those drivers floating again.
 VSW sw_src 0 PWL(0 {vdd} 40n {vdd} 41n 0 1522n 0 1523n {vdd} 1600n {vdd} 1601n 0)
 VSWB swb_src 0 PWL(0 0 40n 0 41n {vdd} 1522n {vdd} 1523n 0 1600n 0 1601n {vdd})
-VE32 e32_src 0 PWL(0 0 44n 0 45n {vdd} 1520n {vdd} 1521n 0 1604n 0 1605n {vdd})
-VE32B e32b_src 0 PWL(0 {vdd} 44n {vdd} 45n 0 1520n 0 1521n {vdd} 1604n {vdd} 1605n 0)
+VENS ens_src 0 PWL(0 0 44n 0 45n {vdd} 1520n {vdd} 1521n 0 1604n 0 1605n {vdd})
+VENSB ensb_src 0 PWL(0 {vdd} 44n {vdd} 45n 0 1520n 0 1521n {vdd} 1604n {vdd} 1605n 0)
 RSW sw_src sw_in 50
 RSWB swb_src swb_in 50
-RE32 e32_src e32_in 50
-RE32B e32b_src e32b_in 50
+RENS ens_src ens_in 50
+RENSB ensb_src ensb_in 50
 XBSW en sw_in vdd 0 sg13g2_buf_1
 XBSWB enb swb_in vdd 0 sg13g2_buf_1
-XBE32 en32 e32_in vdd 0 sg13g2_buf_1
-XBE32B en32b e32b_in vdd 0 sg13g2_buf_1
+XBENS ens ens_in vdd 0 sg13g2_buf_1
+XBENSB ensb ensb_in vdd 0 sg13g2_buf_1
 
 XSWTP topp inp en enb vref vdd 0 sar_sw
 XSWTN topn inn en enb vref vdd 0 sar_sw
 XSWLP lsbp vref en enb vref vdd 0 sar_sw
 XSWLN lsbn vref en enb vref vdd 0 sar_sw
-XSWBP bot32p inp en enb vref vdd 0 sar_sw
-XSWBN bot32n inn en enb vref vdd 0 sar_sw
+XSWBP botsp inp en enb vref vdd 0 sar_sw
+XSWBN botsn inn en enb vref vdd 0 sar_sw
 
 * DRIVER CONTROLS
 * Each capacitor steps alone for 40 ns every 80 ns, P side from 100 ns, N side from 820 ns.
@@ -100,7 +100,7 @@ XBN0 dn0 n0_in vdd 0 sg13g2_buf_1
 
 * DAC AND COMPARATOR LOAD
 XDAC topp topn lsbp lsbn dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
-+ en32 en32b bot32p bot32n vref 0 sar_dac
++ ens ensb botsp botsn vref 0 sar_dac
 
 * One PMOS input device of the comparator in reset (tail off, drains held low) on each plate.
 XCMPP 0 topp 0 vdd sg13_lv_pmos w=4u l=0.2u ng=1 m=1

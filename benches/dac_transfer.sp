@@ -19,14 +19,14 @@ RINN inn_src inn 1k
 * SAMPLING SWITCHES
 RSW sw_src en 50
 RSWB swb_src enb 50
-RE32 e32_src en32 50
-RE32B e32b_src en32b 50
+RENS ens_src ens 50
+RENSB ensb_src ensb 50
 XSWTP topp inp en enb vref vdd 0 sar_sw
 XSWTN topn inn en enb vref vdd 0 sar_sw
 XSWLP lsbp vref en enb vref vdd 0 sar_sw
 XSWLN lsbn vref en enb vref vdd 0 sar_sw
-XSWBP bot32p inp en enb vref vdd 0 sar_sw
-XSWBN bot32n inn en enb vref vdd 0 sar_sw
+XSWBP botsp inp en enb vref vdd 0 sar_sw
+XSWBN botsn inn en enb vref vdd 0 sar_sw
 
 * DRIVER INPUTS
 RP8 dp8_src dp8 50
@@ -50,7 +50,7 @@ RN0 dn0_src dn0 50
 
 * DAC AND COMPARATOR LOAD
 XDAC topp topn lsbp lsbn dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
-+ en32 en32b bot32p bot32n vref 0 sar_dac
++ ens ensb botsp botsn vref 0 sar_dac
 
 * The comparator's PMOS input device, tail off and drains held low, on each plate
 XCMPP 0 topp 0 vdd sg13_lv_pmos w=4u l=0.13u ng=2 m=1

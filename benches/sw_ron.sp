@@ -22,7 +22,7 @@ VD d 0 0.5
 XOFF c d enb en ref vdd 0 sar_sw
 
 * OFF SWITCH LEAKAGE
-* Plate at its lowest sampled level (VREF/16 from the weight-32 sampling), input at 1.0 V.
+* Plate at 62.5 mV, half its lowest sampled level (VREF/8 from the weight-64 sampling), input at 1.0 V.
 VL leak 0 62.5m
 VLB leak_in 0 1.0
 XLEAK leak leak_in enb en ref vdd 0 sar_sw

@@ -48,9 +48,9 @@ T {DN1} -75 125 0 0 0.12 0.12 {}
 L 4 -100 150 -80 150 {}
 T {DN0} -75 145 0 0 0.12 0.12 {}
 L 4 -100 170 -80 170 {}
-T {EN32} -75 165 0 0 0.12 0.12 {}
+T {ENS} -75 165 0 0 0.12 0.12 {}
 L 4 -100 190 -80 190 {}
-T {EN32B} -75 185 0 0 0.12 0.12 {}
+T {ENSB} -75 185 0 0 0.12 0.12 {}
 L 4 80 -190 100 -190 {}
 T {TOPP} 75 -195 0 1 0.12 0.12 {}
 L 4 80 -170 100 -170 {}
@@ -60,9 +60,9 @@ T {LSBP} 75 -155 0 1 0.12 0.12 {}
 L 4 80 -130 100 -130 {}
 T {LSBN} 75 -135 0 1 0.12 0.12 {}
 L 4 80 -110 100 -110 {}
-T {BOT32P} 75 -115 0 1 0.12 0.12 {}
+T {BOTSP} 75 -115 0 1 0.12 0.12 {}
 L 4 80 -90 100 -90 {}
-T {BOT32N} 75 -95 0 1 0.12 0.12 {}
+T {BOTSN} 75 -95 0 1 0.12 0.12 {}
 L 4 0 -230 0 -210 {}
 T {VREF} 5 -208 0 0 0.12 0.12 {}
 L 4 0 210 0 230 {}
@@ -91,9 +91,9 @@ B 5 -102.5 87.5 -97.5 92.5 {name=DN3 dir=in}
 B 5 -102.5 107.5 -97.5 112.5 {name=DN2 dir=in}
 B 5 -102.5 127.5 -97.5 132.5 {name=DN1 dir=in}
 B 5 -102.5 147.5 -97.5 152.5 {name=DN0 dir=in}
-B 5 -102.5 167.5 -97.5 172.5 {name=EN32 dir=in}
-B 5 -102.5 187.5 -97.5 192.5 {name=EN32B dir=in}
-B 5 97.5 -112.5 102.5 -107.5 {name=BOT32P dir=inout}
-B 5 97.5 -92.5 102.5 -87.5 {name=BOT32N dir=inout}
+B 5 -102.5 167.5 -97.5 172.5 {name=ENS dir=in}
+B 5 -102.5 187.5 -97.5 192.5 {name=ENSB dir=in}
+B 5 97.5 -112.5 102.5 -107.5 {name=BOTSP dir=inout}
+B 5 97.5 -92.5 102.5 -87.5 {name=BOTSN dir=inout}
 B 5 -2.5 -232.5 2.5 -227.5 {name=VREF dir=inout}
 B 5 -2.5 227.5 2.5 232.5 {name=VSS dir=inout}

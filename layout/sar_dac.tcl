@@ -74,7 +74,8 @@ proc place_pair {c r net} {
 # Each LSBP column beside the blocks faces four rows of each top plate, so the coupling from a top plate
 # to LSBP adds equally to both plates and cancels in the differential weight.
 # Upper-left block of TOPP: column, row, bit. The bridge sits at the top-left corner next to an LSBP
-# column; its mirror holds the weight-32 unit. TOPN is the left-right mirror image.
+# column; its mirror holds the weight-32 unit. TOPN is the left-right mirror image. The weight-64 units
+# sample the input, so their net is BOTS.
 set top_primary {4 7 B  4 6 8  4 5 7  4 4 8  5 7 8  5 6 6  5 5 8  5 4 7}
 foreach {c r bit} $top_primary {
     set mc [expr {11 - $c}]
@@ -83,10 +84,11 @@ foreach {c r bit} $top_primary {
         set sm [expr {11 - $sc}]
         if {$bit eq "B"} {
             set slot($sc,$r) BRIDGE$side
-            set slot($sm,$mr) BOT32$side
+            set slot($sm,$mr) BOT${side}5
         } else {
-            set slot($sc,$r) BOT$side$bit
-            set slot($sm,$mr) BOT$side$bit
+            set net [expr {$bit == 6 ? "BOTS$side" : "BOT$side$bit"}]
+            set slot($sc,$r) $net
+            set slot($sm,$mr) $net
         }
     }
 }
@@ -175,8 +177,8 @@ hole m4 [expr {[px 4] + $plate}] [expr {$plate + 0.3}] [expr {[px 9] - 0.6}] [ex
 # The LSB columns west of the blocks tap west, every other column east, so no LSB track runs under a
 # top-plate block.
 set track_pitch 0.6
-set bottom_nets {BOTP8 BOTP7 BOTP6 BOT32P BOTP4 BOTP3 BOTP2 BOTP1 BOTP0
-    BOTN8 BOTN7 BOTN6 BOT32N BOTN4 BOTN3 BOTN2 BOTN1 BOTN0 VREF}
+set bottom_nets {BOTP8 BOTP7 BOTSP BOTP5 BOTP4 BOTP3 BOTP2 BOTP1 BOTP0
+    BOTN8 BOTN7 BOTSN BOTN5 BOTN4 BOTN3 BOTN2 BOTN1 BOTN0 VREF}
 set bus_top -2.0
 set bus_pitch 0.8
 foreach net $bottom_nets {
@@ -328,11 +330,11 @@ set bus_right [expr {$right + 1.0}]
 foreach net $bottom_nets {
     rect m3 $bus_left $bus_y($net) $bus_right [expr {$bus_y($net) + 0.4}]
 }
-pin BOT32P m3 $bus_left $bus_y(BOT32P) [expr {$bus_left + 0.4}] [expr {$bus_y(BOT32P) + 0.4}]
-pin BOT32N m3 $bus_left $bus_y(BOT32N) [expr {$bus_left + 0.4}] [expr {$bus_y(BOT32N) + 0.4}]
+pin BOTSP m3 $bus_left $bus_y(BOTSP) [expr {$bus_left + 0.4}] [expr {$bus_y(BOTSP) + 0.4}]
+pin BOTSN m3 $bus_left $bus_y(BOTSN) [expr {$bus_left + 0.4}] [expr {$bus_y(BOTSN) + 0.4}]
 
 # DRIVERS
-# The gated weight-32 driver: MN1 (D) and MN2 (EN) in series to VSS, MP1 (D) and MP2 (ENB) in series to
+# The gated weight-64 driver: MN1 (D) and MN2 (EN) in series to VSS, MP1 (D) and MP2 (ENB) in series to
 # VREF, each device with two 1 um (NMOS) or 2 um (PMOS) fingers. Every other driver is an inverter of one
 # 1 um NMOS and one 2 um PMOS finger, with OUT in the same place.
 set drv_pitch 6.0
@@ -426,8 +428,8 @@ foreach name $drivers {
     set side [string index $name 0]
     set bit [string index $name 1]
     set x0 [expr {$drv_x0 + $drv_pitch * $i}]
-    if {$bit == 5} { gated_driver $x0 $drv_y0 $side $bit } else { inverter $x0 $drv_y0 $side $bit }
-    set net [expr {$bit == 5 ? "BOT32$side" : "BOT$side$bit"}]
+    if {$bit == 6} { gated_driver $x0 $drv_y0 $side $bit } else { inverter $x0 $drv_y0 $side $bit }
+    set net [expr {$bit == 6 ? "BOTS$side" : "BOT$side$bit"}]
     # The drop to the bus takes the first place clear of that bus's own track landings.
     set xd [expr {$x0 + 3.15}]
     set xm {}
@@ -459,10 +461,10 @@ rect m1 $row_left [expr {$drv_y0 + 6.8}] $row_right [expr {$drv_y0 + 7.6}]
 pin VSS m1 $row_left $drv_y0 [expr {$row_left + 0.5}] [expr {$drv_y0 + 0.8}]
 pin VREF m1 $row_left [expr {$drv_y0 + 6.8}] [expr {$row_left + 0.5}] [expr {$drv_y0 + 7.6}]
 
-# Gate enables of the weight-32 drivers
-foreach {net dx y} [list EN32 4.35 [expr {$drv_y0 - 2.6}] EN32B 4.95 [expr {$drv_y0 - 3.4}]] {
-    set x1 [expr {$gate_x(P5) + $dx}]
-    set x2 [expr {$gate_x(N5) + $dx + 0.3}]
+# Gate enables of the weight-64 drivers
+foreach {net dx y} [list ENS 4.35 [expr {$drv_y0 - 2.6}] ENSB 4.95 [expr {$drv_y0 - 3.4}]] {
+    set x1 [expr {$gate_x(P6) + $dx}]
+    set x2 [expr {$gate_x(N6) + $dx + 0.3}]
     rect m3 $x1 $y $x2 [expr {$y + 0.4}]
     rect via2 $x1 [expr {$y + 0.05}] [expr {$x1 + 0.3}] [expr {$y + 0.35}]
     rect via2 [expr {$x2 - 0.3}] [expr {$y + 0.05}] $x2 [expr {$y + 0.35}]

@@ -71,8 +71,8 @@ foreach side {P N} {
 
 lappend lines "VSW sw_src 0 [pwl [list 0 {{vdd}} $track_end {{vdd}} [expr {$track_end + $edge}] 0]]"
 lappend lines "VSWB swb_src 0 [pwl [list 0 0 $track_end 0 [expr {$track_end + $edge}] {{vdd}}]]"
-lappend lines "VE32 e32_src 0 [pwl [list 0 0 $enable 0 [expr {$enable + $edge}] {{vdd}}]]"
-lappend lines "VE32B e32b_src 0 [pwl [list 0 {{vdd}} $enable {{vdd}} [expr {$enable + $edge}] 0]]"
+lappend lines "VENS ens_src 0 [pwl [list 0 0 $enable 0 [expr {$enable + $edge}] {{vdd}}]]"
+lappend lines "VENSB ensb_src 0 [pwl [list 0 {{vdd}} $enable {{vdd}} [expr {$enable + $edge}] 0]]"
 set step [expr {$first + $period * [llength $states]}]
 set raised "{vref+[number $vref_step]}"
 lappend lines "VREF vref_src 0 [pwl [list 0 {{vref}} $step {{vref}} [expr {$step + $edge}] $raised]]"

@@ -180,6 +180,6 @@ def test_stimulus_follows_the_schedule(tmp_path):
         assert rises[0::2] == pytest.approx([start + bench.EDGE for start in starts], abs=1e-15)
         assert rises[1::2] == pytest.approx([start + bench.ON + bench.EDGE for start in starts], abs=1e-15)
     assert sources["SW"][2][0] == pytest.approx(bench.TRACK_END + bench.EDGE)
-    assert sources["E32"][2][0] == pytest.approx(bench.ENABLE + bench.EDGE)
+    assert sources["ENS"][2][0] == pytest.approx(bench.ENABLE + bench.EDGE)
     assert sources["REF"][1][0] == pytest.approx(bench.vref_step_time())
     assert sources["REF"][2][1] == "{vref+0.05}"
