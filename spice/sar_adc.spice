@@ -25,6 +25,12 @@ XswLN LSBN VREF trk trkb VREF VDDD VSS sar_sw
 XswBP BOT32P VINP trk trkb VREF VDDD VSS sar_sw
 XswBN BOT32N VINN trk trkb VREF VDDD VSS sar_sw
 
+* GAIN SETTING
+* Half a unit on VREF on each top plate adds to the array but samples no input, which lifts the gain from
+* about 0.935 to 0.966 so that both the full scale and the end test-mode windows fit within +-1.0 V.
+XCgp TOPP VREF cap_cmim w=4.9u l=2.45u m=1
+XCgn TOPN VREF cap_cmim w=4.9u l=2.45u m=1
+
 * CAPACITOR ARRAYS AND DRIVERS
 Xdac TOPP TOPN LSBP LSBN dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + en32 en32b BOT32P BOT32N VREF VSS sar_dac
