@@ -414,6 +414,27 @@ Capacitor array, drivers and switches
   The 1 to 2 codes between the two modes on a DC input remain, and the record and overrange benches, which
   judge predictive codes against the fitted line and against TM=01 codes, carry them.
 
+* **A full-scale input clipped.** TM=01 at +-1.0 V differential read codes 0 and 1023 at tt and ff_hot on the
+  schematic array (``fullscale`` bench, commit 21372d1), and the extracted column floorplan raised the gain
+  from 1.00 to 1.056 at tt. The gain is (Ctot - Cs) / (16 Cu), with Ctot the whole top plate and Cs the
+  capacitance whose bottom plate samples the input, so every fF on the top plate that samples no input
+  raises it. Three changes brought it inside the range:
+
+  - The sampling switch was halved (4.5 um NMOS pair, 6 um PMOS). Its plate load fell from 12.3 to 6.2 fF
+    (``sw_ron``), and the schematic converter's gain fell from 1.00 to 0.972 at tt, more than the load alone
+    explains, because the larger channels also injected charge that grew with the input. The worst
+    on-resistance is now 24 kOhm near 0.57 V at ss_cold, so a full-scale step settles to 0.25 LSB in about
+    7.6 x 16 ns, well inside the track time. On the schematic array (commit 68d85dd) the fullscale bench then
+    reads clip margins of 14, 17 and 10 codes at tt, ss_cold and ff_hot, the ends bench 0.08 LSB at ss_cold
+    (0.65 before) and the record 1.17 LSB at ff_hot (0.48 in the CI run of commit 0dbb55e).
+  - The weight-64 plates (2 units) sample the input in place of the weight-32 plate, so Cs is two units. With
+    the extracted block floorplan (commit 64db2b8) the gain is 0.935, 0.927 and 0.944 at tt, ss_cold and
+    ff_hot (fullscale reads 33 / 990 at tt). The array alone could no longer reach the test-mode centres of
+    windows 0 and 15 (codes 32 and 992 need +-1.003 V at tt).
+  - Half a unit (4.9 x 2.45 um) on VREF on each top plate, in the top level, adds to Ctot without sampling
+    the input and lifts the gain by 0.031. The fullscale bench then reads 17 / 1006 at tt, 21 / 1002 at
+    ss_cold and 13 / 1012 at ff_hot (clip margins 17, 21 and 11 codes, extracted array).
+
 Layout
 ------
 
@@ -520,6 +541,26 @@ The gain of the steps was 0.923, 0.929 and 0.916 on commit 0053373. The dac_tran
 points) against 17 to 18 s with the series pairs. ``make kit-rules`` reports no LU.b and no wide-metal spacing
 violation. Mismatch of the weights has not been run yet.
 
+* **The layout picture is still drawn in Python.** ``doc/sar_dac.png`` comes from ``scripts/layout_png.py``
+  with the klayout module (``make doc/sar_dac.png``), although the project's scripts are Tcl. Magic's
+  ``plot pnm`` under ``-dnull`` drew only the contact cuts of the kit's device cells, with or without the
+  24-bit display style file as its plot style, so no Tcl route to the picture was found.
+
+* **Array weights under mismatch.** ``measure/dac_transfer.py`` rebuilds the converter's transfer from the 18
+  measured bit steps and the 31 window presets. A slow -1 dBFS sine in predictive mode, each code converted in
+  the window of its own value, then gives an rms code error after best-fit offset and gain. The SNDR budget
+  leaves 0.23 LSB rms for it: 54 dB on a -1 dBFS sine allows 0.644 LSB rms in all, and noise with a 3 mV
+  comparator offset change already takes 0.600 LSB (54.6 dB). The project row ``array_sine_error`` holds it at
+  ten fixed seeds a corner. On commit 64db2b8 (block floorplan, weight-64 sampling, extracted, ``signoff sim
+  signoff/dac.toml dac_transfer``, about 8 s of analysis a run) it reads 0.164 / 0.163 / 0.185 LSB at tt /
+  ss_cold / ff_hot without mismatch, and 0.167 to 0.219, 0.166 to 0.214 and 0.185 to 0.239 LSB over the
+  seeds, so 2 of the 30 samples miss, both at ff_hot. The column floorplan of commit 21372d1 read 0.191 /
+  0.183 / 0.217 LSB and missed in 10 of 30. Most of the error without mismatch is a bow of the preset steps
+  against the bit steps (up to -0.6 LSB at k = +-15 on the column floorplan): a plate lowered near ground
+  sees more junction capacitance on the sampling switch, so the largest presets step short. The largest
+  deviation of any code from the line (``weight_inl_lsb``) is printed beside it (0.52 / 0.64 / 0.55 LSB
+  without mismatch). The 30 runs add about 4 CPU-minutes to the sign-off.
+
 Column floorplan
 ~~~~~~~~~~~~~~~~
 
@@ -613,18 +654,6 @@ thread, with about 4600 accepted and 1100 rejected time points. In the same run 
 ``tests/faults/dac_unit_wrong_bit.patch`` failed LVS on the unit counts of XCB4 and XCB3.
 ``make kit-rules`` reports no LU.b and no wide-metal spacing violation on the built GDS. Mismatch of the weights
 has not been run yet.
-
-* **Array weights under mismatch.** ``measure/dac_transfer.py`` rebuilds the converter's transfer from the 18
-  measured bit steps and the 31 window presets. A slow -1 dBFS sine in predictive mode, each code converted in
-  the window of its own value, then gives an rms code error after best-fit offset and gain. The SNDR budget
-  leaves 0.23 LSB rms for it: 54 dB on a -1 dBFS sine allows 0.644 LSB rms in all, and noise with a 3 mV
-  comparator offset change already takes 0.600 LSB (54.6 dB). The project row ``array_sine_error`` holds it at
-  ten fixed seeds a corner. On the layout of commit 21372d1 (extracted, ``signoff sim signoff/dac.toml
-  dac_transfer``, 21.7 s of analysis a run) it reads 0.191 / 0.183 / 0.217 LSB at tt / ss_cold / ff_hot
-  without mismatch, and 0.159 to 0.251, 0.149 to 0.240 and 0.187 to 0.275 LSB over the seeds, so 10 of the 30
-  samples miss. Most of the nominal error is a bow of the preset steps against the bit steps, up to -0.6 LSB
-  at k = +-15 at tt. The largest deviation of any code from the line (``weight_inl_lsb``) is printed beside it
-  (0.54 / 0.64 / 0.71 LSB without mismatch). The 30 runs add about 11 CPU-minutes to the sign-off.
 
 On commit 304cb16 ``signoff run -j 2 signoff/dac.toml`` passes DRC (10 s in the kit's KLayout deck), LVS,
 extraction and the planted fault, which LVS catches on the unit areas of XCB4 and XCB3. Its spec group stays

@@ -150,8 +150,8 @@ the earlier reading of the plan against it.
        so the centres of windows 0 and 15 lie beyond +-1.0 V and TM=10 fails there. The fit points at
        codes 48 and 976 also become unreachable.
      - serious
-     - Not built. Headroom must be won in the layout of the top plates.
-     - ``fullscale`` and ``top_plate_share`` (both pending while the share is above 4 %)
+     - Not built. The weight-64 plates now sample the input in place of the weight-32 plate (next section).
+     - ``fullscale`` (project row ``full_scale``), ``testmode``
    * - A far preset after a step back to baseline drives the switched plate below ground (k = 12 and a
        quarter-scale fall give -94 mV).
      - serious, already fixed
@@ -172,3 +172,55 @@ the earlier reading of the plan against it.
      - serious
      - Input pair resized for matching.
      - comparator offset bench with ten seeds at every corner (project rows of the offset change)
+
+Review of the input scaling and the gain-setting capacitor
+----------------------------------------------------------
+
+Two changes were read from the specification and the change alone, with a linear charge model of the array
+worked by hand and in numpy, before they were built: the weight-64 plates sampling the input in place of the
+weight-32 plate, and then half a unit on VREF on each top plate. No simulation was part of either reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With the weight-64 sampling alone, the earlier extracted array still clips a +-1.0 V input at ff_hot
+       (gain 1.007, codes -4 and 1027).
+     - serious
+     - The block floorplan and the halved sampling switch took the excess top-plate load down; the
+       extracted converter then read gain 0.944 at ff_hot.
+     - ``fullscale`` at every corner (project row ``full_scale``)
+   * - With the weight-64 sampling on the new array, the centres of windows 0 and 15 need +-1.003 V at tt,
+       beyond the full scale.
+     - serious
+     - Half a unit on VREF on each top plate lifts the gain by 0.031; the centres then need about
+       +-0.97 V.
+     - ``testmode`` at tt (``test_mode_window``)
+   * - SATH of window 15 and SATL of window 0 need code 1023 and code 0, so with any clip margin at
+       +-1.0 V they are set only by an input beyond the full scale (+-1.033 V at tt with the gain-setting
+       capacitor, +-1.068 V without).
+     - minor
+     - The testbench drives the two outer flag inputs 48 codes beyond the centres, which is about
+       +-1.06 V at tt (each pin within 35 mV of its range). The tester procedure must state this over-range.
+     - ``testmode`` (``test_mode_flags``); datasheet (pending)
+   * - The ends bench's inputs near nominal codes 12 and 1010 no longer reach the clamp of the window index
+       at k = 15, because the gain is below 1.
+     - minor
+     - None yet. The clamp is a logic case and belongs to the logic bench.
+     - logic bench (pending)
+   * - The gain-setting capacitor sits in the top level, outside the drawn array, so block runs of the array
+       alone miss it.
+     - minor
+     - The model takes the gain from the whole converter's fit or adds the capacitor to the array's weights.
+     - the model (pending)
+   * - Cases worked with no fault: plate voltages after the weight-64 step and every preset (lowest top plate
+       about 0.1 V in a conventional conversion, LSB node above 92 mV), VREF against VSS for the new
+       capacitor (VREF keeps it out of ``top_plate_share`` and off the supply ripple), VREF droop, kT/C,
+       LSB step against comparator noise, energy, half-unit mismatch, confirming decisions and fallback.
+     - none
+     - none needed
+     - ``fullscale``, ``record``, ``ripple``, ``testmode`` at their corners
