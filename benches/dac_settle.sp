@@ -103,8 +103,8 @@ XDAC topp topn lsbp lsbn dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4
 + ens ensb botsp botsn vref 0 sar_dac
 
 * One PMOS input device of the comparator in reset (tail off, drains held low) on each plate.
-XCMPP 0 topp 0 vdd sg13_lv_pmos w=4u l=0.2u ng=1 m=1
-XCMPN 0 topn 0 vdd sg13_lv_pmos w=4u l=0.2u ng=1 m=1
+XCMPP 0 topp 0 vdd sg13_lv_pmos w=4u l=0.26u ng=2 m=1
+XCMPN 0 topn 0 vdd sg13_lv_pmos w=4u l=0.26u ng=2 m=1
 
 .option method=gear reltol=1e-4
 

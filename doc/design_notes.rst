@@ -291,8 +291,9 @@ The comparator's capacitance on each top plate in reset, from a 10 MHz AC run, g
 every corner. With the pair conducting and its drains held at the mid-integration level it grows from 4.4 to
 7.7 to 8.1 fF. The extra 1 fF in reset is 0.19 % of the plate at ff_hot, which takes the top-plate share
 from about 3.56 % to about 3.75 % of the 4 % budget and widens the ff_hot ramp by about two codes.
-Note that ``dac_settle`` stands in for the comparator with one 4u/0.2u PMOS on each plate, so its
-``cp_pct`` does not follow this change.
+``dac_settle`` and ``dac_transfer`` first stood in for the comparator with a 4u/0.2u or 4u/0.13u PMOS on each
+plate and did not follow this change; both now load each plate with the comparator's own 4u/0.26u two-finger
+input device.
 
 The planted fault ``tests/faults/comp_min_pair.patch`` (pair at 0.15u/0.13u) still applies. On a patched
 copy ``comp_noise`` reads 2.53 mV rms at tt and 3.49 mV rms at ff_hot, and at ss_cold the latch never
@@ -551,15 +552,17 @@ violation. Mismatch of the weights has not been run yet.
   the window of its own value, then gives an rms code error after best-fit offset and gain. The SNDR budget
   leaves 0.23 LSB rms for it: 54 dB on a -1 dBFS sine allows 0.644 LSB rms in all, and noise with a 3 mV
   comparator offset change already takes 0.600 LSB (54.6 dB). The project row ``array_sine_error`` holds it at
-  ten fixed seeds a corner. On commit 64db2b8 (block floorplan, weight-64 sampling, extracted, ``signoff sim
-  signoff/dac.toml dac_transfer``, about 8 s of analysis a run) it reads 0.164 / 0.163 / 0.185 LSB at tt /
-  ss_cold / ff_hot without mismatch, and 0.167 to 0.219, 0.166 to 0.214 and 0.185 to 0.239 LSB over the
-  seeds, so 2 of the 30 samples miss, both at ff_hot. The column floorplan of commit 21372d1 read 0.191 /
-  0.183 / 0.217 LSB and missed in 10 of 30. Most of the error without mismatch is a bow of the preset steps
-  against the bit steps (up to -0.6 LSB at k = +-15 on the column floorplan): a plate lowered near ground
-  sees more junction capacitance on the sampling switch, so the largest presets step short. The largest
-  deviation of any code from the line (``weight_inl_lsb``) is printed beside it (0.52 / 0.64 / 0.55 LSB
-  without mismatch). The 30 runs add about 4 CPU-minutes to the sign-off.
+  ten fixed seeds a corner. With the block floorplan, the weight-64 sampling and the comparator's own input
+  device on each plate (extracted, ``signoff sim signoff/dac.toml dac_transfer``, about 8 s of analysis a
+  run) it reads 0.166 / 0.165 / 0.188 LSB at tt / ss_cold / ff_hot without mismatch, and 0.170 to 0.220,
+  0.168 to 0.216 and 0.188 to 0.241 LSB over the seeds, so 2 of the 30 samples miss, both at ff_hot. The
+  column floorplan of commit 21372d1 read 0.191 / 0.183 / 0.217 LSB and missed in 10 of 30. Most of the
+  error without mismatch is a bow of the preset steps against the bit steps (up to -0.6 LSB at k = +-15 on
+  the column floorplan): a plate lowered near ground sees more junction capacitance on the sampling switch,
+  so the largest presets step short. The largest deviation of any code from the line (``weight_inl_lsb``) is
+  printed beside it (0.51 / 0.63 / 0.55 LSB without mismatch). In the same runs top_plate_share reads 2.66 /
+  2.45 / 2.91 % and the LSB-array weight +0.53 / +1.06 / -0.26 % (worse side). The 30 runs add about
+  4 CPU-minutes to the sign-off.
 
 Column floorplan
 ~~~~~~~~~~~~~~~~
