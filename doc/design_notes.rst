@@ -556,10 +556,11 @@ violation. Mismatch of the weights has not been run yet.
   device on each plate (extracted, ``signoff sim signoff/dac.toml dac_transfer``, about 8 s of analysis a
   run) it reads 0.166 / 0.165 / 0.188 LSB at tt / ss_cold / ff_hot without mismatch, and 0.170 to 0.220,
   0.168 to 0.216 and 0.188 to 0.241 LSB over the seeds, so 2 of the 30 samples miss, both at ff_hot. The
-  column floorplan of commit 21372d1 read 0.191 / 0.183 / 0.217 LSB and missed in 10 of 30. Most of the
-  error without mismatch is a bow of the preset steps against the bit steps (up to -0.6 LSB at k = +-15 on
-  the column floorplan): a plate lowered near ground sees more junction capacitance on the sampling switch,
-  so the largest presets step short. The largest deviation of any code from the line (``weight_inl_lsb``) is
+  column floorplan of commit 21372d1 read 0.191 / 0.183 / 0.217 LSB and missed in 10 of 30; there most of
+  the error without mismatch was a bow of the preset steps against the bit steps (up to -0.6 LSB at
+  k = +-15). On the block floorplan every preset equals the sum of its bit steps within 0.05 LSB, and the
+  largest systematic error is the weight-32 unit, 0.6 % short of half the weight-64 pair at ff_hot, which
+  every odd window carries. The largest deviation of any code from the line (``weight_inl_lsb``) is
   printed beside it (0.51 / 0.63 / 0.55 LSB without mismatch). In the same runs top_plate_share reads 2.66 /
   2.45 / 2.91 % and the LSB-array weight +0.53 / +1.06 / -0.26 % (worse side). The 30 runs add about
   4 CPU-minutes to the sign-off.
