@@ -436,6 +436,13 @@ Capacitor array, drivers and switches
     the input and lifts the gain by 0.031. The fullscale bench then reads 17 / 1006 at tt, 21 / 1002 at
     ss_cold and 13 / 1012 at ff_hot (clip margins 17, 21 and 11 codes, extracted array).
 
+  With all three and the extracted array (commit 42cbf57, single ``signoff sim`` runs) the record reads
+  0.50 / 0.64 / 0.59 LSB at tt / ss_cold / ff_hot with its fallback taken and left, testmode 1 LSB with no
+  flag error at tt (fitted gain 0.966), the ripple bench 1 / 0 / 0 LSB, and the ends bench 0.89 LSB at
+  ff_hot, against 0.04 LSB with the schematic array and the larger switch. In that run the input at nominal
+  code 10 reads code 22 where the line gives 22.95, one sample just below a code edge, so the row holds with
+  0.1 LSB to spare.
+
 Layout
 ------
 
