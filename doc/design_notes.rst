@@ -209,6 +209,46 @@ Whole-circuit simulation
   minutes, no ``rusage`` line) on top, against 150 CPU-minutes, and a record conversion costs 33 s of one
   thread at tt against 15 s. Both stand in ``signoff/pending`` (simulation_cost). The wall time of that
   sign-off was 45 minutes for ``signoff/adc.toml``, because testmode and energy start last.
+* **The interface buffers cost as much as the cells they drove.** DP, DN and LONG each passed a kit buf_1
+  between the logic's bridge and the analog cell, and CLKS and RST_N passed one on the way in. The first
+  stage of such a buffer only repeats the bridge's own edge, but ngspice evaluates every MOS device at every
+  Newton iteration, and these 21 buffers held 84 of the converter's 272 devices. They are now sg13g2_inv_1,
+  which has the devices of the buf_1 output stage, and ``rtl/sar_cosim.sv`` inverts those bits, so
+  sar_logic keeps its own polarity and every signal between a bridge and an analog cell still passes a kit
+  cell. The converter has 230 MOS devices. TRK and EN32 keep their buffers, because each also drives the
+  inverter of its complement, and a second bridge output would move the edge between the two. OUTP and RDY
+  keep theirs, because the comparator and clock generator benches load those nets with a kit buf_1.
+
+  The record gives exactly the landed codes and flags, sample by sample, at tt, ss_cold and ff_hot, and so
+  do the ramp and the overrange bench at tt. The record's supply power falls a little, since the buffers'
+  first stages no longer switch: 6.50 to 6.42 uW at tt, 5.21 to 5.14 uW at ss_cold and 9.62 to 9.49 uW at
+  ff_hot. The cost, from ``rusage all`` of ``signoff sim signoff/adc.toml BENCH --corner C -j 1`` on the
+  schematic, landed deck at commit 21372d1 and new deck at commit 305643a, each pair run side by side with
+  the machine shared:
+
+  ==========  =======  ===================  ===================  ===============  ===================
+  bench       corner   analysis time (s)    time points          rejected         Newton iterations
+  ==========  =======  ===================  ===================  ===============  ===================
+  record      tt       856 / 711            170285 / 168504      52007 / 51567    566277 / 560252
+  record      ss_cold  865 / 711            180736 / 178132      54976 / 53993    606639 / 597768
+  record      ff_hot   806 / 667            157743 / 155115      46251 / 45260    519716 / 511181
+  ramp        tt       696 / 584            133371 / 131762      41106 / 40564    443745 / 438144
+  overrange   tt       373 / 304            79207 / 78427        24295 / 24074    263608 / 260949
+  ==========  =======  ===================  ===================  ===============  ===================
+
+  A record conversion at tt now costs 28.4 s of one thread against 34.2 s (analysis time over the 25.02 us
+  simulated). The cost of a time point fell with the device count (0.84 against 230/272 = 0.85), and the
+  time points and iterations fell by about 1 %.
+* **The clock generator sets most of the time points.** In the record at tt a 1 us period spends about
+  160 ns converting, and that window holds about 4050 of its 4270 to 4300 accepted points (the second and
+  third periods), an average step of 39 ps. A probe run of the record deck to 2.1 us with 30 internal nodes saved (new netlist, a private copy of the deck) named,
+  for each accepted point from 1.0 us on, the saved node with the steepest slope. Of 8109 points the clock
+  generator's nodes (settle-line stages and their inverters, the ready, enable and strobe gates) were
+  steepest at 66 %, the comparator's at 26 %, the interface and array controls at 4 % and the array's
+  plates at under 1 %, and at 4 % no saved node moved faster than 10 mV/ns. About 30 % of the time points
+  are rejected, all by the truncation test: over the first 4 us, itl4 30 and maxord 3 gave exactly the same
+  points and iterations as the deck's own options (new netlist, tt). Further cuts therefore lie in how the clock generator's
+  stages switch, and no longer in the interface.
 
 Comparator
 ----------
