@@ -30,6 +30,8 @@ save v(clks) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(do
 
 * the same record twice, predictive then conventional
 tran 5n 25.02u
+* reset below restarts the counters, so each analysis prints its own cost
+rusage all
 if length(time) < 100
   quit 1
 end

@@ -23,6 +23,8 @@ save v(clks) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(do
 
 * GAIN AND OFFSET FIT
 tran 5n 3.01u
+* reset below restarts the counters, so each analysis prints its own cost
+rusage all
 if length(time) < 100
   quit 1
 end
