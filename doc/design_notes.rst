@@ -241,14 +241,78 @@ Whole-circuit simulation
   time points and iterations fell by about 1 %.
 * **The clock generator sets most of the time points.** In the record at tt a 1 us period spends about
   160 ns converting, and that window holds about 4050 of its 4270 to 4300 accepted points (the second and
-  third periods), an average step of 39 ps. A probe run of the record deck to 2.1 us with 30 internal nodes saved (new netlist, a private copy of the deck) named,
-  for each accepted point from 1.0 us on, the saved node with the steepest slope. Of 8109 points the clock
+  third periods), an average step of 39 ps. A probe run of a copy of the record deck to 2.1 us, with 30
+  internal nodes saved, named for each accepted point from 1.0 us on the saved node with the steepest
+  slope. Of 8109 points the clock
   generator's nodes (settle-line stages and their inverters, the ready, enable and strobe gates) were
   steepest at 66 %, the comparator's at 26 %, the interface and array controls at 4 % and the array's
   plates at under 1 %, and at 4 % no saved node moved faster than 10 mV/ns. About 30 % of the time points
   are rejected, all by the truncation test: over the first 4 us, itl4 30 and maxord 3 gave exactly the same
-  points and iterations as the deck's own options (new netlist, tt). Further cuts therefore lie in how the clock generator's
-  stages switch, and no longer in the interface.
+  points and iterations as the deck's own options. These runs used the new netlist at tt. Further cuts
+  therefore lie in how the clock generator's stages switch, and no longer in the interface.
+* **The CI table left out two analyses.** The energy and testmode decks run ``reset`` between their two
+  analyses, and ngspice restarts its counters there, so the one ``rusage all`` at the end printed the
+  second analysis alone. The table of commit 0dbb55e therefore holds only the conventional record of the
+  energy bench and only the windows of testmode. Both decks now print ``rusage all`` after each analysis. In
+  the runs below, the process time less the printed analysis put the predictive record at about 768 s and
+  the testmode fit at about 149 s, so the landed sign-off was nearer 230 CPU-minutes than 215.
+* **CPU time after the interface change.** Each figure is ``Total analysis time`` from ``rusage all`` of one
+  ``signoff sim signoff/adc.toml BENCH --corner C -j 1`` run of commit 305643a on the schematic, three of
+  them at once on a machine that also carried other simulations (load 8 to 9 on eight cores), so the
+  figures are upper bounds. For energy and testmode the first analysis is the process time less the
+  printed analysis.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - bench
+       - tt
+       - ss_cold
+       - ff_hot
+     * - ramp (16 conversions)
+       - 584
+       - 620
+       - 525
+     * - record (24)
+       - 711
+       - 711
+       - 667
+     * - ripple (20)
+       - 564
+       - 647
+       - 511
+     * - overrange (9)
+       - 304
+       - 361
+       - 338
+     * - ends (12)
+       - 382
+       - 424
+       - 410
+     * - fullscale (4)
+       - 168
+       - 165
+       - 144
+     * - testmode (fit, then windows)
+       - 149 + 1424
+       -
+       -
+     * - energy (predictive, then conventional)
+       - 768 + 847
+       -
+       -
+
+  The whole-circuit benches add up to 11424 s. With comp_offset and dac_transfer at their CI figures (606 s,
+  blocks unchanged) the sign-off comes to about 200 CPU-minutes with every analysis counted, or 185 counted
+  as the CI table was, against 150. No run stopped, and every row of these runs was met except energy_ratio
+  and full_scale, which stand in ``signoff/pending``.
+* **With the ungated drivers as inverters.** The array's 16 ungated drivers are becoming plain inverters,
+  32 MOS devices fewer, which leaves 198. The two changes are independent, since the drivers' inputs see
+  the same output stage as before. A copy of the new netlist with those drivers replaced by two-device
+  inverters, run over the first 4 us of the record at tt, took 73.1 s against 81.6 s for the same window
+  without (time points 22051 against 22142), a ratio of 0.90, where the device count gives 0.86. Scaled by
+  these ratios, the sign-off would come to about 174 to 181 CPU-minutes counted in full, and a record
+  conversion at tt to about 25 s, still above 150 minutes and 15 s.
 
 Comparator
 ----------
