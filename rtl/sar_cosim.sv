@@ -1,7 +1,7 @@
 // Flat vector ports around sar_logic for ngspice d_cosim.
 module sar_cosim (
   input  logic [12:0] inputs,    // clks rst_n tm[1:0] msb_in[3:0] alpha[2:0] rdy cmp
-  output logic [20:0] control,   // trk dp[8:0] dn[8:0] en32 long
+  output logic [20:0] control,   // trk dp[8:0] dn[8:0] ens long
   output logic [14:0] status     // dout[9:0] valid sath satl pred forced
 );
 
@@ -28,7 +28,7 @@ module sar_cosim (
     .trk        (control[20]),
     .dp         (dp),
     .dn         (dn),
-    .en32       (control[1]),
+    .ens        (control[1]),
     .long_settle(long_settle),
     .dout       (status[14:5]),
     .valid      (status[4]),

@@ -10,7 +10,7 @@ module sar_logic (
   output logic       trk,          // sampling switches on; its inverse runs the clock generator
   output logic [8:0] dp,           // 1: P bottom plate of weight 2^i at ground
   output logic [8:0] dn,
-  output logic       en32,         // weight-32 drivers enabled
+  output logic       ens,          // weight-64 drivers enabled after sampling
   output logic       long_settle,
   output logic [9:0] dout,
   output logic       valid,
@@ -125,7 +125,7 @@ module sar_logic (
   logic [9:0] code, code_next;
   logic [5:0] lsb, lsb_next;
   logic [8:0] dp_next, dn_next;
-  logic       en32_next;
+  logic       ens_next;
   logic       long_next;
   logic       saturated, saturated_next;
   logic       finish;
@@ -149,7 +149,7 @@ module sar_logic (
     lsb_next = lsb;
     dp_next = dp;
     dn_next = dn;
-    en32_next = 1'b1;
+    ens_next = 1'b1;
     long_next = 1'b0;
     saturated_next = saturated;
     finish = 1'b0;
@@ -291,7 +291,7 @@ module sar_logic (
       lsb <= 6'd0;
       dp <= 9'd0;
       dn <= 9'd0;
-      en32 <= 1'b0;
+      ens <= 1'b0;
       long_settle <= 1'b0;
       saturated <= 1'b0;
       lsb_flags <= 2'b00;
@@ -303,7 +303,7 @@ module sar_logic (
       lsb <= lsb_next;
       dp <= dp_next;
       dn <= dn_next;
-      en32 <= en32_next;
+      ens <= ens_next;
       long_settle <= long_next;
       saturated <= saturated_next;
       lsb_flags <= lsb_flags_next;

@@ -21,9 +21,9 @@ XswTN TOPN VINN trk trkb VREF VDDD VSS sar_sw
 XswLP LSBP VREF trk trkb VREF VDDD VSS sar_sw
 XswLN LSBN VREF trk trkb VREF VDDD VSS sar_sw
 
-* The weight-32 bottom plates sample the input too, which scales the input by about 15/16 against the DAC range.
-XswBP BOT32P VINP trk trkb VREF VDDD VSS sar_sw
-XswBN BOT32N VINN trk trkb VREF VDDD VSS sar_sw
+* The weight-64 bottom plates sample the input too, which scales the input by about 7/8 against the DAC range.
+XswBP BOTSP VINP trk trkb VREF VDDD VSS sar_sw
+XswBN BOTSN VINN trk trkb VREF VDDD VSS sar_sw
 
 * GAIN SETTING
 * Half a unit on VREF on each top plate adds to the array but samples no input, which lifts the gain from
@@ -33,7 +33,7 @@ XCgn TOPN VREF cap_cmim w=4.9u l=2.45u m=1
 
 * CAPACITOR ARRAYS AND DRIVERS
 Xdac TOPP TOPN LSBP LSBN dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
-+ en32 en32b BOT32P BOT32N VREF VSS sar_dac
++ ens ensb BOTSP BOTSN VREF VSS sar_dac
 
 * COMPARATOR AND CLOCK GENERATOR
 Xcomp TOPP TOPN clkc outp outn VDDA VSS sar_comp
@@ -57,22 +57,22 @@ Abridge_in [clks_b rst_b TM1 TM0 MSB_IN3 MSB_IN2 MSB_IN1 MSB_IN0 ALPHA2 ALPHA1 A
 Alogic [d_clks d_rst d_tm1 d_tm0 d_m3 d_m2 d_m1 d_m0 d_a2 d_a1 d_a0 d_rdy d_cmp]
 + [d_o9 d_o8 d_o7 d_o6 d_o5 d_o4 d_o3 d_o2 d_o1 d_o0 d_valid d_sath d_satl d_pred d_forced
 +  d_trk d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1 d_dp0 d_dn8 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2 d_dn1 d_dn0
-+  d_en32 d_long] sar_logic_cosim
++  d_ens d_long] sar_logic_cosim
 
 Abridge_out [d_o9 d_o8 d_o7 d_o6 d_o5 d_o4 d_o3 d_o2 d_o1 d_o0 d_valid d_sath d_satl d_pred d_forced
 +  d_trk d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1 d_dp0 d_dn8 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2 d_dn1 d_dn0
-+  d_en32 d_long]
++  d_ens d_long]
 + [DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 VALID SATH SATL PRED FORCED
 +  trk_l dp8_b dp7_b dp6_b dp5_b dp4_b dp3_b dp2_b dp1_b dp0_b dn8_b dn7_b dn6_b dn5_b dn4_b dn3_b dn2_b dn1_b dn0_b
-+  en32_l long_b] logic_out
++  ens_l long_b] logic_out
 
 * INTERFACE CELLS, LOGIC TO ANALOG
 * The logic drives DP, DN and LONG inverted, so that each passes one kit inverter (2 MOS) in place of a buffer
-* (4 MOS). TRK and EN32 keep their buffers, since each also feeds the inverter of its complement.
+* (4 MOS). TRK and ENS keep their buffers, since each also feeds the inverter of its complement.
 Xob_trk trk trk_l VDDD VSS sg13g2_buf_2
 Xob_trkb trkb trk_l VDDD VSS sg13g2_inv_2
-Xob_en32 en32 en32_l VDDD VSS sg13g2_buf_1
-Xob_en32b en32b en32_l VDDD VSS sg13g2_inv_1
+Xob_ens ens ens_l VDDD VSS sg13g2_buf_1
+Xob_ensb ensb ens_l VDDD VSS sg13g2_inv_1
 Xob_long long long_b VDDD VSS sg13g2_inv_1
 Xob_dp8 dp8 dp8_b VDDD VSS sg13g2_inv_1
 Xob_dp7 dp7 dp7_b VDDD VSS sg13g2_inv_1

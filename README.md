@@ -11,10 +11,10 @@ conventional conversions before the predictor is seeded again.
              |     |                          |                         |
         +----+-----+---------+       +--------+---------+        +------+------+
         | sar_sw (top plate, |       | sar_dac          |  TOPP  | sar_comp    |
-        | LSB node, w32 cap) |------>| 2 x sar_cdac     |------->| double tail |
-        +--------------------+       | 18 x sar_drv     |  TOPN  +------+------+
+        | LSB node, w64 cap) |------>| 2 x sar_cdac     |------->| double tail |
+        +--------------------+       | 18 drivers       |  TOPN  +------+------+
                  ^ trk               +--------^---------+               | OUTP/OUTN
-                 |                            | DP/DN[8:0], EN32        v
+                 |                            | DP/DN[8:0], ENS         v
         +--------+----------------------------+---------+  RDY  +-------------+
         | sar_logic (SystemVerilog, d_cosim + Verilator)|<------| sar_clkgen  |
         | SAR sequencing, alpha-beta predictor, modes   |------>| ready detect|
