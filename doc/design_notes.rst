@@ -209,20 +209,26 @@ Whole-circuit simulation
   minutes, no ``rusage`` line) on top, against 150 CPU-minutes, and a record conversion costs 33 s of one
   thread at tt against 15 s. Both stand in ``signoff/pending`` (simulation_cost). The wall time of that
   sign-off was 45 minutes for ``signoff/adc.toml``, because testmode and energy start last.
-* **The interface buffers cost as much as the cells they drove.** DP, DN and LONG each passed a kit buf_1
-  between the logic's bridge and the analog cell, and CLKS and RST_N passed one on the way in. The first
-  stage of such a buffer only repeats the bridge's own edge, but ngspice evaluates every MOS device at every
-  Newton iteration, and these 21 buffers held 84 of the converter's 272 devices. They are now sg13g2_inv_1,
-  which has the devices of the buf_1 output stage, and ``rtl/sar_cosim.sv`` inverts those bits, so
-  sar_logic keeps its own polarity and every signal between a bridge and an analog cell still passes a kit
-  cell. The converter has 230 MOS devices. TRK and EN32 keep their buffers, because each also drives the
-  inverter of its complement, and a second bridge output would move the edge between the two. OUTP and RDY
-  keep theirs, because the comparator and clock generator benches load those nets with a kit buf_1.
+* **Interface inverters broke the benches that run ``reset``.** DP, DN and LONG each pass a kit buf_1
+  between the logic's bridge and the analog cell, and CLKS and RST_N pass one on the way in. The first stage
+  of such a buffer only repeats the bridge's edge, but ngspice evaluates every MOS device at every Newton
+  iteration, and these 21 buffers hold 84 of the converter's 272 devices. Commit 305643a made them
+  sg13g2_inv_1, the buf_1 output stage, with ``rtl/sar_cosim.sv`` inverting those bits (230 devices). TRK,
+  EN32, OUTP and RDY kept their buffers. The record, ramp and overrange benches gave exactly the landed codes
+  (below), but the energy bench's conventional record and the testmode windows, each the second analysis
+  after a ``reset``, read wrong codes in their first conversions: 0, 511 and 927 in place of 416, 419 and
+  671 (energy, samples 0, 1 and 8) and 0, 511 and 976 in place of 46, 303 and 720 (testmode, samples 0 to
+  2). Their first analyses matched. The likely cause is that d_cosim does not post again, after
+  ``reset``, an output that equals its value at the end of the previous analysis, so that event node starts
+  from zero. With the landed polarity every control is zero in reset, which hides this, but the inverted DP,
+  DN and LONG are one in reset and stayed wrong until they first toggled. This was not confirmed in
+  ngspice's source. The change is withdrawn and the converter keeps its buffers. It can return once every
+  d_cosim output is posted at the start of each analysis, or once no bench needs ``reset``.
 
-  The record gives exactly the landed codes and flags, sample by sample, at tt, ss_cold and ff_hot, and so
-  do the ramp and the overrange bench at tt. The record's supply power falls a little, since the buffers'
-  first stages no longer switch: 6.50 to 6.42 uW at tt, 5.21 to 5.14 uW at ss_cold and 9.62 to 9.49 uW at
-  ff_hot. The cost, from ``rusage all`` of ``signoff sim signoff/adc.toml BENCH --corner C -j 1`` on the
+  With the inverters the record gave exactly the landed codes and flags, sample by sample, at tt, ss_cold
+  and ff_hot, and so did the ramp and the overrange bench at tt. The record's supply power fell a little,
+  since the buffers' first stages no longer switched: 6.50 to 6.42 uW at tt, 5.21 to 5.14 uW at ss_cold and
+  9.62 to 9.49 uW at ff_hot. The cost, from ``rusage all`` of ``signoff sim signoff/adc.toml BENCH --corner C -j 1`` on the
   schematic, landed deck at commit 21372d1 and new deck at commit 305643a, each pair run side by side with
   the machine shared:
 
@@ -236,27 +242,28 @@ Whole-circuit simulation
   overrange   tt       373 / 304            79207 / 78427        24295 / 24074    263608 / 260949
   ==========  =======  ===================  ===================  ===============  ===================
 
-  A record conversion at tt now costs 28.4 s of one thread against 34.2 s (analysis time over the 25.02 us
+  A record conversion at tt cost 28.4 s of one thread against 34.2 s (analysis time over the 25.02 us
   simulated). The cost of a time point fell with the device count (0.84 against 230/272 = 0.85), and the
   time points and iterations fell by about 1 %.
 * **The clock generator sets most of the time points.** In the record at tt a 1 us period spends about
   160 ns converting, and that window holds about 4050 of its 4270 to 4300 accepted points (the second and
   third periods), an average step of 39 ps. A probe run of a copy of the record deck to 2.1 us, with 30
   internal nodes saved, named for each accepted point from 1.0 us on the saved node with the steepest
-  slope. Of 8109 points the clock
-  generator's nodes (settle-line stages and their inverters, the ready, enable and strobe gates) were
-  steepest at 66 %, the comparator's at 26 %, the interface and array controls at 4 % and the array's
+  slope. Of 8109 points the clock generator's nodes (settle-line stages and their inverters, the ready,
+  enable and strobe gates) were steepest at 66 %, the comparator's at 26 %, the interface and array controls at 4 % and the array's
   plates at under 1 %, and at 4 % no saved node moved faster than 10 mV/ns. About 30 % of the time points
   are rejected, all by the truncation test: over the first 4 us, itl4 30 and maxord 3 gave exactly the same
-  points and iterations as the deck's own options. These runs used the new netlist at tt. Further cuts
-  therefore lie in how the clock generator's stages switch, and no longer in the interface.
+  points and iterations as the deck's own options. These runs used the inverter netlist at tt. Further
+  cuts therefore lie in how the clock generator's stages switch, beyond the interface.
 * **The CI table left out two analyses.** The energy and testmode decks run ``reset`` between their two
   analyses, and ngspice restarts its counters there, so the one ``rusage all`` at the end printed the
   second analysis alone. The table of commit 0dbb55e therefore holds only the conventional record of the
   energy bench and only the windows of testmode. Both decks now print ``rusage all`` after each analysis. In
-  the runs below, the process time less the printed analysis put the predictive record at about 768 s and
-  the testmode fit at about 149 s, so the landed sign-off was nearer 230 CPU-minutes than 215.
-* **CPU time after the interface change.** Each figure is ``Total analysis time`` from ``rusage all`` of one
+  runs of the landed decks at tt (commit 21372d1, machine shared), the process time less the printed
+  analysis put the predictive record at about 838 s and the testmode fit at about 159 s, so the landed
+  sign-off comes to about 232 CPU-minutes rather than 215.
+* **CPU time with the interface inverters.** These figures belong to the withdrawn netlist and show what
+  it would save. Each is ``Total analysis time`` from ``rusage all`` of one
   ``signoff sim signoff/adc.toml BENCH --corner C -j 1`` run of commit 305643a on the schematic, three of
   them at once on a machine that also carried other simulations (load 8 to 9 on eight cores), so the
   figures are upper bounds. For energy and testmode the first analysis is the process time less the
@@ -305,14 +312,16 @@ Whole-circuit simulation
   The whole-circuit benches add up to 11424 s. With comp_offset and dac_transfer at their CI figures (606 s,
   blocks unchanged) the sign-off comes to about 200 CPU-minutes with every analysis counted, or 185 counted
   as the CI table was, against 150. No run stopped, and every row of these runs was met except energy_ratio
-  and full_scale, which stand in ``signoff/pending``.
+  (0.848 against 0.833 landed, from the wrong conventional codes) and full_scale, which stand in
+  ``signoff/pending``. With the landed interface the sign-off stays near 230 CPU-minutes.
 * **With the ungated drivers as inverters.** The array's 16 ungated drivers are becoming plain inverters,
-  32 MOS devices fewer, which leaves 198. The two changes are independent, since the drivers' inputs see
-  the same output stage as before. A copy of the new netlist with those drivers replaced by two-device
+  32 MOS devices fewer, 240 with the landed interface and 198 with the inverters. The two changes are
+  independent, since the drivers' inputs see the same output stage either way. A copy of the new netlist with those drivers replaced by two-device
   inverters, run over the first 4 us of the record at tt, took 73.1 s against 81.6 s for the same window
   without (time points 22051 against 22142), a ratio of 0.90, where the device count gives 0.86. Scaled by
-  these ratios, the sign-off would come to about 174 to 181 CPU-minutes counted in full, and a record
-  conversion at tt to about 25 s, still above 150 minutes and 15 s.
+  these ratios, both changes together would bring the sign-off to about 174 to 181 CPU-minutes counted in
+  full and a record conversion at tt to about 25 s. The drivers alone (240/272 = 0.88) would give about 205
+  CPU-minutes and 30 s. Both stay above 150 minutes and 15 s.
 
 Comparator
 ----------

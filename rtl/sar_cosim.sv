@@ -5,31 +5,21 @@ module sar_cosim (
   output logic [14:0] status     // dout[9:0] valid sath satl pred forced
 );
 
-  logic [8:0] dp;
-  logic [8:0] dn;
-  logic       long_settle;
-
-  // CLKS and RST_N reach the bridge through kit inverters, and DP, DN and LONG leave through them, so those bits
-  // are inverted here to keep sar_logic's own polarity.
-  assign control[19:11] = ~dp;
-  assign control[10:2]  = ~dn;
-  assign control[0]     = ~long_settle;
-
   // The d_cosim shim tests output bits with a 32-bit mask, so no vector may be wider than 32 bits. vlnggen lists
   // the two outputs by storage size, status (16 bits) ahead of control (32 bits); the Makefile checks that order.
   sar_logic logic_core (
-    .clks       (~inputs[12]),
-    .rst_n      (~inputs[11]),
+    .clks       (inputs[12]),
+    .rst_n      (inputs[11]),
     .tm         (inputs[10:9]),
     .msb_in     (inputs[8:5]),
     .alpha      (inputs[4:2]),
     .rdy        (inputs[1]),
     .cmp        (inputs[0]),
     .trk        (control[20]),
-    .dp         (dp),
-    .dn         (dn),
+    .dp         (control[19:11]),
+    .dn         (control[10:2]),
     .en32       (control[1]),
-    .long_settle(long_settle),
+    .long_settle(control[0]),
     .dout       (status[14:5]),
     .valid      (status[4]),
     .sath       (status[3]),

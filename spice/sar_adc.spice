@@ -33,17 +33,15 @@ Xdac TOPP TOPN LSBP LSBN dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4
 Xcomp TOPP TOPN clkc outp outn VDDA VSS sar_comp
 Xclkgen trkb long outp outn clkc rdy VDDD VSS sar_clkgen
 
-* INTERFACE CELLS, ANALOG TO LOGIC
-* CLKS and RST_N pass inverters, and the logic wrapper inverts them back. OUTP and RDY keep their buffers,
-* because the comparator and clock generator benches load those nets with a kit buf_1.
+* INTERFACE BUFFERS, ANALOG TO LOGIC
 Xib_cmp cmp_i outp VDDD VSS sg13g2_buf_1
 Xib_rdy rdy_i rdy VDDD VSS sg13g2_buf_1
-Xib_clks clks_b CLKS VDDD VSS sg13g2_inv_1
-Xib_rst rst_b RST_N VDDD VSS sg13g2_inv_1
+Xib_clks clks_i CLKS VDDD VSS sg13g2_buf_1
+Xib_rst rst_i RST_N VDDD VSS sg13g2_buf_1
 
 * TM, MSB_IN and ALPHA meet the logic's bridge directly, and DOUT and the flags come straight from it, since these
 * pins join the logic to the outside and no analog cell. Each kit buffer there cost about 1 % of a whole-circuit run.
-Abridge_in [clks_b rst_b TM1 TM0 MSB_IN3 MSB_IN2 MSB_IN1 MSB_IN0 ALPHA2 ALPHA1 ALPHA0 rdy_i cmp_i]
+Abridge_in [clks_i rst_i TM1 TM0 MSB_IN3 MSB_IN2 MSB_IN1 MSB_IN0 ALPHA2 ALPHA1 ALPHA0 rdy_i cmp_i]
 + [d_clks d_rst d_tm1 d_tm0 d_m3 d_m2 d_m1 d_m0 d_a2 d_a1 d_a0 d_rdy d_cmp] logic_in
 
 * LOGIC
@@ -57,35 +55,33 @@ Abridge_out [d_o9 d_o8 d_o7 d_o6 d_o5 d_o4 d_o3 d_o2 d_o1 d_o0 d_valid d_sath d_
 +  d_trk d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1 d_dp0 d_dn8 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2 d_dn1 d_dn0
 +  d_en32 d_long]
 + [DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 VALID SATH SATL PRED FORCED
-+  trk_l dp8_b dp7_b dp6_b dp5_b dp4_b dp3_b dp2_b dp1_b dp0_b dn8_b dn7_b dn6_b dn5_b dn4_b dn3_b dn2_b dn1_b dn0_b
-+  en32_l long_b] logic_out
++  trk_l dp8_l dp7_l dp6_l dp5_l dp4_l dp3_l dp2_l dp1_l dp0_l dn8_l dn7_l dn6_l dn5_l dn4_l dn3_l dn2_l dn1_l dn0_l
++  en32_l long_l] logic_out
 
-* INTERFACE CELLS, LOGIC TO ANALOG
-* The logic drives DP, DN and LONG inverted, so that each passes one kit inverter (2 MOS) in place of a buffer
-* (4 MOS). TRK and EN32 keep their buffers, since each also feeds the inverter of its complement.
+* INTERFACE BUFFERS, LOGIC TO ANALOG
 Xob_trk trk trk_l VDDD VSS sg13g2_buf_2
 Xob_trkb trkb trk_l VDDD VSS sg13g2_inv_2
 Xob_en32 en32 en32_l VDDD VSS sg13g2_buf_1
 Xob_en32b en32b en32_l VDDD VSS sg13g2_inv_1
-Xob_long long long_b VDDD VSS sg13g2_inv_1
-Xob_dp8 dp8 dp8_b VDDD VSS sg13g2_inv_1
-Xob_dp7 dp7 dp7_b VDDD VSS sg13g2_inv_1
-Xob_dp6 dp6 dp6_b VDDD VSS sg13g2_inv_1
-Xob_dp5 dp5 dp5_b VDDD VSS sg13g2_inv_1
-Xob_dp4 dp4 dp4_b VDDD VSS sg13g2_inv_1
-Xob_dp3 dp3 dp3_b VDDD VSS sg13g2_inv_1
-Xob_dp2 dp2 dp2_b VDDD VSS sg13g2_inv_1
-Xob_dp1 dp1 dp1_b VDDD VSS sg13g2_inv_1
-Xob_dp0 dp0 dp0_b VDDD VSS sg13g2_inv_1
-Xob_dn8 dn8 dn8_b VDDD VSS sg13g2_inv_1
-Xob_dn7 dn7 dn7_b VDDD VSS sg13g2_inv_1
-Xob_dn6 dn6 dn6_b VDDD VSS sg13g2_inv_1
-Xob_dn5 dn5 dn5_b VDDD VSS sg13g2_inv_1
-Xob_dn4 dn4 dn4_b VDDD VSS sg13g2_inv_1
-Xob_dn3 dn3 dn3_b VDDD VSS sg13g2_inv_1
-Xob_dn2 dn2 dn2_b VDDD VSS sg13g2_inv_1
-Xob_dn1 dn1 dn1_b VDDD VSS sg13g2_inv_1
-Xob_dn0 dn0 dn0_b VDDD VSS sg13g2_inv_1
+Xob_long long long_l VDDD VSS sg13g2_buf_1
+Xob_dp8 dp8 dp8_l VDDD VSS sg13g2_buf_1
+Xob_dp7 dp7 dp7_l VDDD VSS sg13g2_buf_1
+Xob_dp6 dp6 dp6_l VDDD VSS sg13g2_buf_1
+Xob_dp5 dp5 dp5_l VDDD VSS sg13g2_buf_1
+Xob_dp4 dp4 dp4_l VDDD VSS sg13g2_buf_1
+Xob_dp3 dp3 dp3_l VDDD VSS sg13g2_buf_1
+Xob_dp2 dp2 dp2_l VDDD VSS sg13g2_buf_1
+Xob_dp1 dp1 dp1_l VDDD VSS sg13g2_buf_1
+Xob_dp0 dp0 dp0_l VDDD VSS sg13g2_buf_1
+Xob_dn8 dn8 dn8_l VDDD VSS sg13g2_buf_1
+Xob_dn7 dn7 dn7_l VDDD VSS sg13g2_buf_1
+Xob_dn6 dn6 dn6_l VDDD VSS sg13g2_buf_1
+Xob_dn5 dn5 dn5_l VDDD VSS sg13g2_buf_1
+Xob_dn4 dn4 dn4_l VDDD VSS sg13g2_buf_1
+Xob_dn3 dn3 dn3_l VDDD VSS sg13g2_buf_1
+Xob_dn2 dn2 dn2_l VDDD VSS sg13g2_buf_1
+Xob_dn1 dn1 dn1_l VDDD VSS sg13g2_buf_1
+Xob_dn0 dn0 dn0_l VDDD VSS sg13g2_buf_1
 
 * BRIDGE MODELS
 * One nanosecond each way stands in for the synthesised logic's own delay.
