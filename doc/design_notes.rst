@@ -221,8 +221,9 @@ Whole-circuit simulation
   2). Their first analyses matched. The likely cause is that d_cosim does not post again, after
   ``reset``, an output that equals its value at the end of the previous analysis, so that event node starts
   from zero. With the landed polarity every control is zero in reset, which hides this, but the inverted DP,
-  DN and LONG are one in reset and stayed wrong until they first toggled. This was not confirmed in
-  ngspice's source. The change is withdrawn and the converter keeps its buffers. It can return once every
+  DN and LONG are one in reset and stayed wrong until they first toggled. A short copy of the energy deck
+  (2 us, ``reset``, 3 us) with only CLKS and RST_N inverted read 416 and 419 in its second analysis, as the
+  landed deck does, which points at the outputs. The cause was not confirmed in ngspice's source. The change is withdrawn and the converter keeps its buffers. It can return once every
   d_cosim output is posted at the start of each analysis, or once no bench needs ``reset``.
 
   With the inverters the record gave exactly the landed codes and flags, sample by sample, at tt, ss_cold
