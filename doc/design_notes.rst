@@ -324,6 +324,66 @@ Whole-circuit simulation
   full and a record conversion at tt to about 25 s. The drivers alone (240/272 = 0.88) would give about 205
   CPU-minutes and 30 s. Both stay above 150 minutes and 15 s.
 
+* **CPU time of the CI sign-off with the drawn array.** The sign-off run of ``.ci/run`` on a clean clone of
+  commit 635c362 (extracted array in every converter bench, halved sampling switch, plain inverters for the
+  16 ungated drivers, eight cores to itself) printed these analysis times from ``rusage all``, in seconds of
+  one thread. Energy and testmode now print both of their analyses.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - bench
+       - tt
+       - ss_cold
+       - ff_hot
+     * - ramp (16 conversions)
+       - 595
+       - 644
+       - 537
+     * - record (24)
+       - 748
+       - 805
+       - 696
+     * - ripple (20)
+       - 619
+       - 646
+       - 616
+     * - overrange (9)
+       - 383
+       - 399
+       - 344
+     * - ends (12)
+       - 454
+       - 484
+       - 409
+     * - fullscale (4)
+       - 159
+       - 173
+       - 142
+     * - testmode (4 fit, then 52 at 2 MS/s)
+       - 150 + 1551
+       -
+       -
+     * - energy (predictive, then conventional record)
+       - 814 + 903
+       -
+       -
+     * - comp_offset (ten seeds a corner)
+       - 539 for all 30 runs
+       -
+       -
+     * - dac_transfer (``signoff/dac.toml``, 33 runs with the mismatch seeds)
+       - 277 for all runs
+       -
+       -
+
+  The sum is about 218 CPU-minutes, with comp_noise, sw_ron and the two planted faults on top, against
+  about 232 for the landed deck counted the same way and the aim of 150. A record conversion costs 29.9 s of
+  one thread at tt against 15 s. The wall time of the whole CI run was 41 minutes, above the specification's
+  aim of 30. Both figures stand in ``signoff/pending`` (simulation_cost). The whole-circuit benches also
+  note that an operating point converged only by ngspice's transient fallback (see the operating points at
+  ss_cold above); the first sample edge comes 0.7 us after the reset ends, and the figures start there.
+
 Comparator
 ----------
 
