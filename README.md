@@ -23,8 +23,8 @@ conventional conversions before the predictor is seeded again.
                                               SATH SATL PRED FORCED
 ```
 
-Every signal between the logic and the analog cells, and between the logic and the pins, passes a kit
-standard cell (sg13g2_stdcell) on VDDD.
+Every signal between the logic and the analog cells passes a kit standard cell (sg13g2_stdcell) on VDDD, as do
+CLKS and RST_N. The test-mode, window, gain and output pins meet the logic's bridges directly.
 
 ## Results
 
