@@ -745,6 +745,15 @@ violation. Mismatch of the weights has not been run yet.
   printed beside it (0.51 / 0.63 / 0.55 LSB without mismatch). In the same runs top_plate_share reads 2.66 /
   2.45 / 2.91 % and the LSB-array weight +0.53 / +1.06 / -0.26 % (worse side). The 30 runs add about
   4 CPU-minutes to the sign-off.
+* **Weight-32 unit trimmed.** Against one sixteenth of the MSB array, the weight-32 unit read 0.47 to 0.64 %
+  light at every corner and on both sides (extracted, CI run of commit 635c362), while the other MSB bits
+  stayed within 0.26 %. A numpy rebuild of the worst ff_hot seeds with that unit 0.5 % heavier gave 0.219
+  in place of 0.241 LSB. The unit is now drawn 4.9 x 4.925 um in the layout and the schematic. The
+  extraction then gives a sine error of 0.131 / 0.137 / 0.150 LSB without mismatch and at most 0.202 /
+  0.202 / 0.218 LSB over the ten seeds at tt / ss_cold / ff_hot, so every sample meets 0.23. dac_transfer
+  reads 0.25 / 0.23 / 0.28 LSB and the LSB-array weight +0.49 / +1.01 / -0.30 % (``signoff run
+  signoff/dac.toml``). The bit-1 unit pair of the P side still reads 6.5 % heavy, about 0.13 LSB, at
+  every corner; it is left as it is.
 
 Column floorplan
 ~~~~~~~~~~~~~~~~

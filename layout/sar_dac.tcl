@@ -34,6 +34,7 @@ proc device {kind name x y args} {
 # Grid columns 0 and 13 and grid rows 0 and 9 hold the dummy ring. Core column c sits in grid column c + 1.
 set unit 4.9
 set bridge_l 5.425               ;# centres the LSB-array weight over the corners of the extracted array
+set unit32_l 4.925              ;# the weight-32 unit read 0.5 % light in the extraction at every corner
 set pitch_x 8.0
 set pitch_y 7.6
 set plate 6.1                   ;# unit MIM plus 0.6 Metal5 enclosure
@@ -115,7 +116,9 @@ for {set c 0} {$c < 12} {incr c} {
     for {set r 0} {$r < 8} {incr r} {
         set x [px [expr {$c + 1}]]
         set y [py [expr {$r + 1}]]
-        set length [expr {[string match BRIDGE* $slot($c,$r)] ? $bridge_l : $unit}]
+        set length $unit
+        if {[string match BRIDGE* $slot($c,$r)]} { set length $bridge_l }
+        if {[regexp {^BOT[PN]5$} $slot($c,$r)]} { set length $unit32_l }
         device cap_cmim C[incr index] $x $y w $unit l $length guard 0
         # Each bottom plate is widened to 0.5 um from the next unit in its row and 0.4 um in its column, so
         # the fringe of the TopMetal1 pads ends on the unit's own bottom plate rather than on the substrate.

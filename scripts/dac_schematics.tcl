@@ -5,6 +5,7 @@ cd [file dirname [file dirname [file normalize [info script]]]]
 set unit_side 4.9u          ;# 36.8 fF unit
 set bridge_w 4.9u
 set bridge_l 5.425u
+set unit32_l 4.925u         ;# weight-32 unit, 0.5 % over the others to match its extracted weight
 
 set msb_units {B8 8 B7 4 B6 2 B5 1}
 set lsb_units {B4 16 B3 8 B2 4 B1 2 B0 1}
@@ -122,7 +123,8 @@ foreach {bit units} $msb_units {
     note $out 0 [expr {$y - 60}] "$bit: $units x unit ${unit_side}/${unit_side} (36.8 fF), 16 units give about 590 fF on TOP,
 which keeps the 10 fF sampling switch within the 4 % parasitic budget at ff_hot"
     for {set i 0} {$i < $units} {incr i} {
-        cmim $out C${bit}_$i [expr {$i * 80}] $y TOP $bit $unit_side $unit_side
+        set length [expr {$bit eq "B5" ? $unit32_l : $unit_side}]
+        cmim $out C${bit}_$i [expr {$i * 80}] $y TOP $bit $unit_side $length
     }
     incr y 140
 }
