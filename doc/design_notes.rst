@@ -384,6 +384,33 @@ Whole-circuit simulation
   note that an operating point converged only by ngspice's transient fallback (see the operating points at
   ss_cold above); the first sample edge comes 0.7 us after the reset ends, and the figures start there.
 
+* **Attempts on the simulation cost so far.** The aim is 15 s of one thread a record conversion at tt and
+  150 CPU-minutes for the sign-off. Each attempt is described above with its runs.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - attempt
+       - record at tt (s a conversion)
+       - sign-off (CPU-minutes)
+     * - first cut (commit 1650592)
+       - 61
+       - about 315
+     * - reltol 1e-3
+       - 16 to 19 until it stops
+       - stops at every corner
+     * - pin cells bridged, single-stage clock generator lines (CI, commit 0dbb55e)
+       - 33
+       - about 232
+     * - interface inverters (withdrawn, the second analysis after reset read wrong codes)
+       - 28.4
+       - about 200
+     * - plain array drivers, extracted array (CI, commit 635c362)
+       - 29.9
+       - about 218
+
+  Two thirds of the time points follow the clock generator's stages, so the next attempt belongs there.
+
 Comparator
 ----------
 
