@@ -28,42 +28,41 @@ CLKS and RST_N. The test-mode, window, gain and output pins meet the logic's bri
 
 ## Results
 
-The converter's figures below come from the sign-off run of `.ci/run` on a clean clone of commit 635c362,
+The converter's figures below come from the sign-off run of `.ci/run` on a clean clone of commit 354e3d4,
 with the kit's transistors. The capacitor array is the extracted layout in every converter bench; the other
 analog cells are simulated from their schematics. No model exists yet. tt is 1.2 V and 27 C, ss_cold 1.08 V
 and -20 C, ff_hot 1.32 V and 85 C.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| conversion_typical: code error of the full-scale ramp after best-fit offset and gain | at most 2 LSB at tt | 0.66 LSB | | | ramp |
-| conversion | at most 3 LSB | 0.66 LSB | 0.80 LSB | 0.86 LSB | ramp |
+| conversion_typical: code error of the full-scale ramp after best-fit offset and gain | at most 2 LSB at tt | 0.48 LSB | | | ramp |
+| conversion | at most 3 LSB | 0.48 LSB | 0.82 LSB | 0.74 LSB | ramp |
 | codes reached by the ramp from 16 to 1008 | (printed) | 33 to 991 | 36 to 987 | 28 to 996 | ramp |
-| record_error_typical: code error of the 24-sample record | at most 2 LSB at tt | 0.50 LSB | | | record |
-| record_error | at most 3 LSB | 0.50 LSB | 0.64 LSB | 0.59 LSB | record |
+| record_error_typical: code error of the 24-sample record | at most 2 LSB at tt | 0.47 LSB | | | record |
+| record_error | at most 3 LSB | 0.47 LSB | 0.74 LSB | 0.33 LSB | record |
 | fallback_taken: forced episodes in the record | at least 1 | 1 | 1 | 1 | record |
 | fallback_recovered: predictive mode resumed after it | at least 1 | 1 | 1 | 1 | record |
 | predictive codes in the record (of 24) | (printed) | 17 | 17 | 17 | record |
 | power over the record | at most 25 uW at tt | 7.05 uW | 5.79 uW | 10.10 uW | record |
-| supply_ripple: code shift under supply ripple | at most 1 LSB | 1 LSB | 0 LSB | 0 LSB | ripple |
+| supply_ripple: code shift under supply ripple | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | ripple |
 | test_mode_window: TM=10 code error against the TM=01 fit | at most 3 LSB at tt | 1 LSB | | | testmode |
 | test_mode_flags: wrong SATH, SATL, PRED or FORCED | 0 at tt | 0 | | | testmode |
 | comparator_noise: worst of 0, 0.25 and 0.5 V common mode | at most 0.6 mV rms | 0.41 mV | 0.32 mV | 0.48 mV | comp_noise |
 | comparator_offset_change (project row): worst of ten seeds over 0 to 0.55 V | at most 3 mV | 1.72 mV | 1.72 mV | 1.97 mV | comp_offset |
 | energy_ratio: predictive against conventional energy (stretch) | at most 0.8 at tt | 0.847 (missed; stretch, gates nothing) | | | energy |
-| overrange (project row): far-off predictions against TM=01 codes | at most 3 LSB | 1 LSB | 0 LSB | 0 LSB | overrange |
+| overrange (project row): far-off predictions against TM=01 codes | at most 3 LSB | 1 LSB | 0 LSB | 1 LSB | overrange |
 | range_ends (project row): predictive codes near nominal codes 12 and 1010 | at most 1 LSB | 0.09 LSB | 0.77 LSB | 0.89 LSB | ends |
 | full_scale (project row): codes left at +-1.0 V, TM=01 | at least 1 | 17 | 21 | 11 | fullscale |
 | hold_isolation (project row): leakage change of the off switch with its input | at most 0.7 nA | 0.0004 nA | 0.00002 nA | 0.0042 nA | sw_ron |
 | lsb_node (project row): lowest LSB node voltage over the record | at least 0 V | 0.091 V | 0.091 V | 0.092 V | record |
 
-The drawn array alone (`signoff/dac.toml`, extracted, same run): dac_transfer reads 0.31, 0.29 and 0.34 LSB at
-tt, ss_cold and ff_hot (at most 3 LSB), the LSB-array weight +0.53, +1.06 and -0.26 % (within 1.5 %), the
-top-plate parasitic share 2.66, 2.45 and 2.91 % (at most 4 %), DRC and LVS pass and the planted layout fault
-is caught. The sine error rebuilt from its bit and preset steps under mismatch (project row
-`array_sine_error`, ten seeds a corner) reads up to 0.220, 0.216 and 0.241 LSB rms against 0.23, so it is
-missed at ff_hot and stands in `signoff/pending`. The rows of the model, the logic bench and reset test and
-the logic flow have no bench yet; they stand in `signoff/pending` with the parts still to be built, as does
-the simulation cost of the sign-off.
+The drawn array alone (`signoff/dac.toml`, extracted, same run) signs off with SIGNOFF PASS: dac_transfer
+reads 0.25, 0.23 and 0.28 LSB at tt, ss_cold and ff_hot (at most 3 LSB), the LSB-array weight +0.49, +1.01
+and -0.30 % (within 1.5 %), the top-plate parasitic share 2.65, 2.45 and 2.91 % (at most 4 %), and the sine
+error rebuilt from its bit and preset steps under mismatch (project row `array_sine_error`, ten seeds a
+corner) at most 0.202, 0.202 and 0.218 LSB rms (at most 0.23); DRC and LVS pass and the planted layout fault
+is caught. The rows of the model, the logic bench and reset test and the logic flow have no bench yet; they
+stand in `signoff/pending` with the parts still to be built, as does the simulation cost of the sign-off.
 
 ## Getting started
 
