@@ -98,28 +98,30 @@ def line_error(codes, levels):
     return (levels - (offset + gain * codes)) / gain
 
 
+def window_levels(k, lsb_codes, weight_p, weight_n, presets):
+    """Level of each LSB code searched in its window k, after that window's preset step."""
+    return -np.array([presets[window] for window in k]) + search_levels(lsb_codes, weight_p, weight_n, LSB_BITS)
+
+
 def rebuilt_inl(weight_p, weight_n, presets):
     """Largest error of every conventional and every windowed code against one line, in LSB.
 
     Weights and presets are differential steps in LSB; presets[k] is the step of window k's preset.
     """
     codes = np.arange(1024)
-    levels = [search_levels(codes, weight_p, weight_n, BITS)]
-    all_codes = [codes]
-    window = np.arange(64)
-    for k, step in presets.items():
-        levels.append(-step + search_levels(window, weight_p, weight_n, LSB_BITS))
-        all_codes.append(480 + 32 * k + window)
-    return float(np.max(np.abs(line_error(np.concatenate(all_codes), np.concatenate(levels)))))
+    k = np.repeat(list(presets), 64)
+    lsb_codes = np.tile(np.arange(64), len(presets))
+    levels = np.concatenate([search_levels(codes, weight_p, weight_n, BITS),
+                             window_levels(k, lsb_codes, weight_p, weight_n, presets)])
+    all_codes = np.concatenate([codes, 480 + 32 * k + lsb_codes])
+    return float(np.max(np.abs(line_error(all_codes, levels))))
 
 
 def sine_rms_error(weight_p, weight_n, presets, amplitude=SINE_AMPLITUDE, points=8192):
     """Rms code error of a slow sine in predictive mode, each code converted in the window of its own value."""
     codes = np.arange(1024)
     k = np.clip(np.round((codes - 512) / 32), -15, 15).astype(int)
-    levels = np.array([-presets[window] for window in k])
-    levels = levels + search_levels(codes - 480 - 32 * k, weight_p, weight_n, LSB_BITS)
-    error = line_error(codes, levels)
+    error = line_error(codes, window_levels(k, codes - 480 - 32 * k, weight_p, weight_n, presets))
     phase = 2 * np.pi * np.arange(points) / points
     sine = np.clip(np.round(511.5 + amplitude * 512 * np.sin(phase)), 0, 1023).astype(int)
     return float(np.sqrt(np.mean(error[sine] ** 2)))
@@ -140,22 +142,19 @@ def transfer_figures(table):
     figures = {"code_error_lsb": float(np.max(np.abs(residual))), "gain": gain, "offset_lsb": offset}
 
     # Weights are differential, so coupling from one side's LSB node to the other top plate counts.
-    magnitude = {name: abs(step) for (name, _, _), step in zip(states(), measured)}
+    in_lsb = {name: step for (name, _, _), step in zip(states(), measured_lsb)}
+    weights = {side: {bit: abs(in_lsb[f"{side}{bit}"]) for bit in BITS} for side in "PN"}
     errors = []
     for side in "PN":
-        weights = {bit: magnitude[f"{side}{bit}"] for bit in BITS}
         for bit in BITS:
-            figures[f"share_{side.lower()}{bit}_pct"] = 100 * weights[bit] / vref
-        errors.append(lsb_weight_error(weights))
+            figures[f"share_{side.lower()}{bit}_pct"] = 100 * weights[side][bit] / 512
+        errors.append(lsb_weight_error(weights[side]))
         figures[f"lsb_weight_err_{side.lower()}_pct"] = errors[-1]
     figures["lsb_weight_err_pct"] = worst(errors)
 
-    in_lsb = {name: step / lsb for (name, _, _), step in zip(states(), measured)}
-    weight_p = {bit: abs(in_lsb[f"P{bit}"]) for bit in BITS}
-    weight_n = {bit: abs(in_lsb[f"N{bit}"]) for bit in BITS}
     presets = {k: in_lsb[f"k{k}"] for k in range(-15, 16)}
-    figures["weight_inl_lsb"] = rebuilt_inl(weight_p, weight_n, presets)
-    figures["sine_error_rms_lsb"] = sine_rms_error(weight_p, weight_n, presets)
+    figures["weight_inl_lsb"] = rebuilt_inl(weights["P"], weights["N"], presets)
+    figures["sine_error_rms_lsb"] = sine_rms_error(weights["P"], weights["N"], presets)
 
     step_time = vref_step_time()
     vref_before = sample(table, "v(vref)", step_time - BEFORE)
