@@ -35,6 +35,12 @@ proc device {kind name x y args} {
 set unit 4.9
 set bridge_l 5.425               ;# centres the LSB-array weight over the corners of the extracted array
 set unit32_l 4.925              ;# the weight-32 unit read 0.5 % light in the extraction at every corner
+set sampled_bit 6               ;# its plates sample the input, on net BOTS of each side
+
+proc bottom_net {side bit} {
+    global sampled_bit
+    return [expr {$bit == $sampled_bit ? "BOTS$side" : "BOT$side$bit"}]
+}
 set pitch_x 8.0
 set pitch_y 7.6
 set plate 6.1                   ;# unit MIM plus 0.6 Metal5 enclosure
@@ -87,9 +93,8 @@ foreach {c r bit} $top_primary {
             set slot($sc,$r) BRIDGE$side
             set slot($sm,$mr) BOT${side}5
         } else {
-            set net [expr {$bit == 6 ? "BOTS$side" : "BOT$side$bit"}]
-            set slot($sc,$r) $net
-            set slot($sm,$mr) $net
+            set slot($sc,$r) [bottom_net $side $bit]
+            set slot($sm,$mr) [bottom_net $side $bit]
         }
     }
 }
@@ -431,8 +436,8 @@ foreach name $drivers {
     set side [string index $name 0]
     set bit [string index $name 1]
     set x0 [expr {$drv_x0 + $drv_pitch * $i}]
-    if {$bit == 6} { gated_driver $x0 $drv_y0 $side $bit } else { inverter $x0 $drv_y0 $side $bit }
-    set net [expr {$bit == 6 ? "BOTS$side" : "BOT$side$bit"}]
+    if {$bit == $sampled_bit} { gated_driver $x0 $drv_y0 $side $bit } else { inverter $x0 $drv_y0 $side $bit }
+    set net [bottom_net $side $bit]
     # The drop to the bus takes the first place clear of that bus's own track landings.
     set xd [expr {$x0 + 3.15}]
     set xm {}
@@ -466,8 +471,8 @@ pin VREF m1 $row_left [expr {$drv_y0 + 6.8}] [expr {$row_left + 0.5}] [expr {$dr
 
 # Gate enables of the weight-64 drivers
 foreach {net dx y} [list ENS 4.35 [expr {$drv_y0 - 2.6}] ENSB 4.95 [expr {$drv_y0 - 3.4}]] {
-    set x1 [expr {$gate_x(P6) + $dx}]
-    set x2 [expr {$gate_x(N6) + $dx + 0.3}]
+    set x1 [expr {$gate_x(P$sampled_bit) + $dx}]
+    set x2 [expr {$gate_x(N$sampled_bit) + $dx + 0.3}]
     rect m3 $x1 $y $x2 [expr {$y + 0.4}]
     rect via2 $x1 [expr {$y + 0.05}] [expr {$x1 + 0.3}] [expr {$y + 0.35}]
     rect via2 [expr {$x2 - 0.3}] [expr {$y + 0.05}] $x2 [expr {$y + 0.35}]

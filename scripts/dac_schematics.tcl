@@ -6,6 +6,7 @@ set unit_side 4.9u          ;# 36.8 fF unit
 set bridge_w 4.9u
 set bridge_l 5.425u
 set unit32_l 4.925u         ;# weight-32 unit, 0.5 % over the others to match its extracted weight
+set sampled_bit 6           ;# its plates sample the input, on net BOTS of each side
 
 set msb_units {B8 8 B7 4 B6 2 B5 1}
 set lsb_units {B4 16 B3 8 B2 4 B1 2 B0 1}
@@ -120,10 +121,10 @@ pins $out -400 -300 {TOP inout LSB inout B8 in B7 in B6 in B5 in B4 in B3 in B2 
 
 set y -300
 foreach {bit units} $msb_units {
-    note $out 0 [expr {$y - 60}] "$bit: $units x unit ${unit_side}/${unit_side} (36.8 fF), 16 units give about 590 fF on TOP,
-which keeps the 10 fF sampling switch within the 4 % parasitic budget at ff_hot"
+    set length [expr {$bit eq "B5" ? $unit32_l : $unit_side}]
+    note $out 0 [expr {$y - 60}] "$bit: $units x unit ${unit_side}/${length} (36.8 fF), 16 units give about 590 fF on TOP,
+which keeps the sampling switch within the 4 % parasitic budget at ff_hot"
     for {set i 0} {$i < $units} {incr i} {
-        set length [expr {$bit eq "B5" ? $unit32_l : $unit_side}]
         cmim $out C${bit}_$i [expr {$i * 80}] $y TOP $bit $unit_side $length
     }
     incr y 140
@@ -203,9 +204,9 @@ foreach side {P N} {
     set y -400
     set bottoms {}
     foreach bit {8 7 6 5 4 3 2 1 0} {
-        set bottom [expr {$bit == 6 ? "BOTS$side" : "BOT$side$bit"}]
+        set bottom [expr {$bit == $sampled_bit ? "BOTS$side" : "BOT$side$bit"}]
         dict set bottoms B$bit $bottom
-        if {$bit == 6} {
+        if {$bit == $sampled_bit} {
             puts $out "C {sar_drv.sym} $x $y 0 0 {name=XDRV$side$bit}"
             label $out [expr {$x - 80}] [expr {$y - 20}] D$side$bit
             label $out [expr {$x - 80}] $y ENS
