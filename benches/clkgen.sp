@@ -33,12 +33,13 @@ Xclockload clkc 0 cparasitic C=15f
 * LOGIC LOAD
 Xrdybuffer rdy_logic rdy logic 0 sg13g2_buf_1
 Xrdyroute rdy 0 cparasitic C=2f
+Xcmpbuffer cmp_logic outp logic 0 sg13g2_buf_1
 
 * Gear and a 1 TOhm shunt on every node: without the shunt the sf corner stops on a timestep too small.
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
-save v(go) v(clkc) v(rdy) v(vddd) i(Vddd)
+save v(go) v(clkc) v(rdy) v(vddd) i(Vddd) v(rdy_logic) v(cmp_logic)
 tran 20p 540n 0 100p
 let supply = v(vddd)[0]
 let half = supply/2
@@ -59,6 +60,19 @@ meas tran long_s trig v(rdy) val=$&half fall=1 td=235n targ v(clkc) val=$&half r
 let release_s = -1
 meas tran release_s trig v(go) val=$&half fall=3 targ v(clkc) val=$&half fall=1 td=500n
 if (first_s lt 0) | (reset_s lt 0) | (rdy_high_s lt 0) | (short_s lt 0) | (long_s lt 0) | (release_s lt 0)
+  let failed = 1
+end
+
+* LOGIC TIMING
+* Both edges are taken at the logic side of the interface buffers. The cycle ends at the next CLKC rise and the
+* hold at the CLKC fall, which leaves out the comparator's own delays, so both figures are lower bounds.
+let cmp_lead_s = -1
+meas tran cmp_lead_s trig v(cmp_logic) val=$&half rise=3 targ v(rdy_logic) val=$&half rise=3
+let rdy_cycle_s = -1
+meas tran rdy_cycle_s trig v(rdy) val=$&half rise=3 targ v(clkc) val=$&half rise=4
+let cmp_hold_s = -1
+meas tran cmp_hold_s trig v(rdy_logic) val=$&half rise=3 targ v(clkc) val=$&half fall=3
+if (cmp_lead_s lt 0) | (rdy_cycle_s lt 0) | (cmp_hold_s lt 0)
   let failed = 1
 end
 
@@ -96,6 +110,9 @@ let rdy_high_ns = rdy_high_s*1e9
 let short_ns = short_s*1e9
 let long_ns = long_s*1e9
 let release_ns = release_s*1e9
+let cmp_lead_ns = cmp_lead_s*1e9
+let rdy_cycle_ns = rdy_cycle_s*1e9
+let cmp_hold_ns = cmp_hold_s*1e9
 let energy_fj = -short_charge*supply/4*1e15
 let energy_long_fj = -long_charge*supply/2*1e15
 let idle_na = -idle_current*1e9
@@ -109,6 +126,9 @@ echo "long_ns = $&long_ns"
 echo "reset_ns = $&reset_ns"
 echo "rdy_high_ns = $&rdy_high_ns"
 echo "release_ns = $&release_ns"
+echo "cmp_lead_ns = $&cmp_lead_ns"
+echo "rdy_cycle_ns = $&rdy_cycle_ns"
+echo "cmp_hold_ns = $&cmp_hold_ns"
 echo "strobes_after_stop = $&stops"
 echo "energy_fj = $&energy_fj"
 echo "energy_long_fj = $&energy_long_fj"
