@@ -13,7 +13,7 @@ JOBS ?= $(shell nproc)
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists cosim stimuli layout kit-rules clkgen-schematic clkgen-sweep record mismatch crossings test clean
+.PHONY: all netlists cosim stimuli layout kit-rules flow clkgen-schematic clkgen-sweep record mismatch crossings test clean
 
 all: netlists cosim stimuli layout
 
@@ -76,6 +76,12 @@ kit-rules: build/layout/sar_dac.gds
 
 doc/sar_dac.png: build/layout/sar_dac.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
+# LOGIC FLOW
+# the stock OpenROAD flow of sar_logic, then its timing at the slow and fast corners
+flow:
+	tclsh scripts/logic_flow.tcl
+	python3 -m measure.logic_flow
 
 # MAIN JOB
 # the 24-sample record at tt, printed sample by sample

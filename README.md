@@ -67,7 +67,7 @@ stand in `signoff/pending` with the parts still to be built, as does the simulat
 ## Getting started
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with XSPICE, xschem, Verilator, Magic, Netgen,
-Tcl, Python 3 with numpy, pytest and the klayout module (`$PYTHON_EXE`), and the `signoff` tool, which judges the configurations in `signoff/adc.toml` (the converter) and
+OpenROAD and yosys with OpenROAD-flow-scripts under `$FLOW_HOME` (the logic flow), Tcl, Python 3 with numpy, pytest and the klayout module (`$PYTHON_EXE`), and the `signoff` tool, which judges the configurations in `signoff/adc.toml` (the converter) and
 `signoff/dac.toml` (the drawn capacitor array) against the locked limits of the specification. Only a last line of `SIGNOFF PASS` from `signoff` means signed off;
 `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
 
