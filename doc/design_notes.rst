@@ -17,6 +17,30 @@ Logic in the simulator
   ordinary decisions before presetting the rest of the MSBs at once; an Icarus run with baselines at 850, 150
   and 980 shows 8, 7 and 9 decisions a sample after the first.
 
+* **The decision raced its own clock.** RDY is made from the comparator edge that also sets cmp, so it
+  reaches the registers only a ready-detect delay and the RDY tree later. The first logic took the next
+  driver bits, the saturation test, the result and the whole predictor update from cmp through many gate
+  levels on that edge, and in silicon those registers would have taken the precharged cmp. The
+  co-simulation could not show it (zero-delay logic, equal bridges). Both outcomes of each decision are
+  now decoded from the registers during the settle before it (the generate block ``after``), and cmp only
+  selects between them, one multiplexer in front of each register. The code is stored with its flags on
+  the last decision's edge, and DOUT, VALID and the predictor update follow on the next RDY edge, after the
+  long settle that ends every conversion, so the 21-bit slope update has that settle to itself.
+* **Decoded drivers glitched.** A first version registered cmp alone and decoded the drivers from that
+  register and the state registers. A reading of the change found that any clock-to-output skew among those
+  registers pulses the bottom plates on the RDY edge, in one case releasing the whole preset and grounding
+  the N-side weight-256 plate for the length of the skew, which costs reference charge. The drivers are
+  registers again, each behind its own multiplexer on cmp.
+* **Checked against the first logic.** An Icarus comparison of the first and the present logic with an
+  ideal comparator, over 18,546 conversions with random inputs, modes, ALPHA, MSB_IN and early CLKS edges,
+  gave the same drivers after every RDY edge and the same codes and flags. They differ only where a CLKS
+  edge falls between the last decision and the next RDY edge: the present logic then outputs no code, as
+  for any conversion not ended by the next sample, where the first one did. The end of a conversion (TRK
+  rising) comes on that same RDY edge in both, so the conversion time is unchanged.
+* **fin glitched conv's clear.** fin, a decode of the state register, cleared conv asynchronously, so a
+  transition through another state code could end a conversion early. fin is now a register set on the RDY
+  edge that updates DOUT, and conv's clear holds until conv itself has fallen and reset it.
+
 Clock generator
 ---------------
 

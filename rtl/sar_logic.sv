@@ -28,15 +28,14 @@ module sar_logic (
     S_CHECK,
     S_CONV,
     S_LSB,
-    S_END,
-    S_FIN
+    S_END
   } state_t;
 
   // SAMPLING CLOCK DOMAIN
   // conv is set by a CLKS edge and cleared by the end of conversion. A conversion still running at the next edge
   // is dropped by the same toggle, and the switches then track until the edge after.
   logic       conv;
-  logic       fin;
+  logic       fin;                 // a register, since a glitch on conv's clear would end a conversion early
   logic       conv_clear;
   logic [1:0] tm_q;
   logic [3:0] msb_q;
@@ -118,22 +117,23 @@ module sar_logic (
 
   // CONVERSION CLOCK DOMAIN
   // Every decision is clocked by RDY. The state is held in reset while the switches track.
+  //
+  // RDY is made from the same comparator edge as cmp and reaches the registers only a ready-detect delay and
+  // the RDY tree later. Both outcomes of each decision are therefore decoded from the registers during the
+  // settle before it, and cmp only selects between them at the edge. The code found is stored with its flags
+  // on that edge, and DOUT and the predictor follow on the next one, after the long settle that ends every
+  // conversion.
   logic       conv_reset;
-  state_t     state, state_next;
-  logic [3:0] pointer, pointer_next;
-  logic [1:0] checks_left, checks_left_next;
-  logic [9:0] code, code_next;
-  logic [5:0] lsb, lsb_next;
-  logic [8:0] dp_next, dn_next;
-  logic       ens_next;
-  logic       long_next;
-  logic       saturated, saturated_next;
-  logic       finish;
+  state_t     state;
+  logic [3:0] pointer;
+  logic [1:0] checks_left;
+  logic [9:0] code;
+  logic [5:0] lsb;
+  logic       saturated;
+  logic [1:0] lsb_flags;                   // LSB search saturated high, low
   logic [9:0] result;
   logic       result_sath, result_satl, result_pred;
-  logic [3:0] preset;
   logic signed [11:0] window_base;
-  logic [1:0] lsb_flags, lsb_flags_next;   // LSB search saturated high, low
 
   assign conv_reset = !rst_n || !conv;
 
@@ -141,147 +141,166 @@ module sar_logic (
     switch_bit = 9'd1 << index;
   endfunction
 
-  always_comb begin
-    state_next = state;
-    pointer_next = pointer;
-    checks_left_next = checks_left;
-    code_next = code;
-    lsb_next = lsb;
-    dp_next = dp;
-    dn_next = dn;
-    ens_next = 1'b1;
-    long_next = 1'b0;
-    saturated_next = saturated;
-    finish = 1'b0;
-    result = code;
-    result_sath = 1'b0;
-    result_satl = 1'b0;
-    result_pred = 1'b0;
-    preset = 4'd0;
-    window_base = 12'sd480 + (12'(window) <<< 5);
-    lsb_flags_next = lsb_flags;
+  assign window_base = 12'sd480 + (12'(window) <<< 5);
 
-    unique case (state)
-      // free first decision, before any capacitor moves
-      S_FIRST: begin
-        if (window_test) begin
-          preset = window_abs;
-          if (window_up) dp_next[8:5] = preset;
-          else dn_next[8:5] = preset;
-          long_next = 1'b1;
-          pointer_next = 4'd5;
-          state_next = S_LSB;
-        end else if (predictive && checks == 2'd0) begin
-          lsb_next[5] = cmp;
-          if (cmp) dp_next = dp | switch_bit(4'd4);
-          else dn_next = dn | switch_bit(4'd4);
-          pointer_next = 4'd4;
-          state_next = S_LSB;
-        end else if (predictive && cmp == window_up) begin
-          code_next[9] = cmp;
-          if (checks == 2'd1) begin
+  // BOTH OUTCOMES
+  for (genvar outcome = 0; outcome < 2; outcome++) begin : after
+    localparam logic decision = 1'(outcome);
+
+    state_t     state_next;
+    logic [3:0] pointer_next;
+    logic [1:0] checks_left_next;
+    logic [9:0] code_next;
+    logic [5:0] lsb_next;
+    logic [8:0] dp_next, dn_next;
+    logic       long_next;
+    logic       saturated_next;
+    logic [1:0] lsb_flags_next;
+    logic       finish;
+    logic [9:0] result_next;
+    logic       sath_next, satl_next, pred_next;
+    logic [3:0] preset;
+
+    always_comb begin
+      state_next = state;
+      pointer_next = pointer;
+      checks_left_next = checks_left;
+      code_next = code;
+      lsb_next = lsb;
+      dp_next = dp;
+      dn_next = dn;
+      long_next = 1'b0;
+      saturated_next = saturated;
+      finish = 1'b0;
+      result_next = code;
+      sath_next = 1'b0;
+      satl_next = 1'b0;
+      pred_next = 1'b0;
+      preset = 4'd0;
+      lsb_flags_next = lsb_flags;
+
+      unique case (state)
+        // free first decision, before any capacitor moves
+        S_FIRST: begin
+          if (window_test) begin
             preset = window_abs;
             if (window_up) dp_next[8:5] = preset;
             else dn_next[8:5] = preset;
             long_next = 1'b1;
             pointer_next = 4'd5;
             state_next = S_LSB;
+          end else if (predictive && checks == 2'd0) begin
+            lsb_next[5] = decision;
+            if (decision) dp_next = dp | switch_bit(4'd4);
+            else dn_next = dn | switch_bit(4'd4);
+            pointer_next = 4'd4;
+            state_next = S_LSB;
+          end else if (predictive && decision == window_up) begin
+            code_next[9] = decision;
+            if (checks == 2'd1) begin
+              preset = window_abs;
+              if (window_up) dp_next[8:5] = preset;
+              else dn_next[8:5] = preset;
+              long_next = 1'b1;
+              pointer_next = 4'd5;
+              state_next = S_LSB;
+            end else begin
+              if (decision) dp_next = dp | switch_bit(4'd8);
+              else dn_next = dn | switch_bit(4'd8);
+              pointer_next = 4'd8;
+              checks_left_next = checks - 2'd1;
+              state_next = S_CHECK;
+            end
           end else begin
-            if (cmp) dp_next = dp | switch_bit(4'd8);
+            // conventional, or a wrong sign that counts as a saturation
+            saturated_next = predictive;
+            code_next[9] = decision;
+            if (decision) dp_next = dp | switch_bit(4'd8);
             else dn_next = dn | switch_bit(4'd8);
             pointer_next = 4'd8;
-            checks_left_next = checks - 2'd1;
-            state_next = S_CHECK;
+            state_next = S_CONV;
           end
-        end else begin
-          // conventional, or a wrong sign that counts as a saturation
-          saturated_next = predictive;
-          code_next[9] = cmp;
-          if (cmp) dp_next = dp | switch_bit(4'd8);
-          else dn_next = dn | switch_bit(4'd8);
-          pointer_next = 4'd8;
-          state_next = S_CONV;
         end
-      end
 
-      // conventional steps that confirm a far window before the rest is preset
-      S_CHECK: begin
-        code_next[pointer] = cmp;
-        if (cmp != window_up) begin
-          saturated_next = 1'b1;
-          if (cmp) dp_next = dp | switch_bit(pointer - 4'd1);
-          else dn_next = dn | switch_bit(pointer - 4'd1);
-          pointer_next = pointer - 4'd1;
-          state_next = S_CONV;
-        end else if (checks_left == 2'd1) begin
-          preset = window_abs & ((4'd1 << (pointer - 4'd5)) - 4'd1);
-          if (window_up) dp_next[8:5] = dp[8:5] | preset;
-          else dn_next[8:5] = dn[8:5] | preset;
-          long_next = 1'b1;
-          pointer_next = 4'd5;
-          state_next = S_LSB;
-        end else begin
-          if (cmp) dp_next = dp | switch_bit(pointer - 4'd1);
-          else dn_next = dn | switch_bit(pointer - 4'd1);
-          pointer_next = pointer - 4'd1;
-          checks_left_next = checks_left - 2'd1;
+        // conventional steps that confirm a far window before the rest is preset
+        S_CHECK: begin
+          code_next[pointer] = decision;
+          if (decision != window_up) begin
+            saturated_next = 1'b1;
+            if (decision) dp_next = dp | switch_bit(pointer - 4'd1);
+            else dn_next = dn | switch_bit(pointer - 4'd1);
+            pointer_next = pointer - 4'd1;
+            state_next = S_CONV;
+          end else if (checks_left == 2'd1) begin
+            preset = window_abs & ((4'd1 << (pointer - 4'd5)) - 4'd1);
+            if (window_up) dp_next[8:5] = dp[8:5] | preset;
+            else dn_next[8:5] = dn[8:5] | preset;
+            long_next = 1'b1;
+            pointer_next = 4'd5;
+            state_next = S_LSB;
+          end else begin
+            if (decision) dp_next = dp | switch_bit(pointer - 4'd1);
+            else dn_next = dn | switch_bit(pointer - 4'd1);
+            pointer_next = pointer - 4'd1;
+            checks_left_next = checks_left - 2'd1;
+          end
         end
-      end
 
-      S_CONV: begin
-        code_next[pointer] = cmp;
-        if (pointer != 4'd0) begin
-          if (cmp) dp_next = dp | switch_bit(pointer - 4'd1);
-          else dn_next = dn | switch_bit(pointer - 4'd1);
-          pointer_next = pointer - 4'd1;
-        end else begin
-          finish = 1'b1;
-          result = code_next;
-          {result_sath, result_satl} = lsb_flags;
+        S_CONV: begin
+          code_next[pointer] = decision;
+          if (pointer != 4'd0) begin
+            if (decision) dp_next = dp | switch_bit(pointer - 4'd1);
+            else dn_next = dn | switch_bit(pointer - 4'd1);
+            pointer_next = pointer - 4'd1;
+          end else begin
+            finish = 1'b1;
+            result_next = code_next;
+            {sath_next, satl_next} = lsb_flags;
+          end
         end
-      end
 
-      // six-bit search inside the window
-      S_LSB: begin
-        lsb_next[pointer[2:0]] = cmp;
-        if (pointer != 4'd0) begin
-          if (cmp) dp_next = dp | switch_bit(pointer - 4'd1);
-          else dn_next = dn | switch_bit(pointer - 4'd1);
-          pointer_next = pointer - 4'd1;
-        end else if (window_test) begin
-          finish = 1'b1;
-          result = {msb_q, lsb_next};
-          result_sath = &lsb_next;
-          result_satl = ~|lsb_next;
-        end else if (&lsb_next || ~|lsb_next) begin
-          // saturated: back to the held sample, then a whole conventional search
-          saturated_next = 1'b1;
-          lsb_flags_next = {&lsb_next, ~|lsb_next};
-          dp_next = 9'd0;
-          dn_next = 9'd0;
-          long_next = 1'b1;
-          pointer_next = 4'd9;
-          state_next = S_CONV;
-        end else begin
-          finish = 1'b1;
-          result = 10'(window_base + 12'(lsb_next));
-          result_pred = 1'b1;
+        // six-bit search inside the window
+        S_LSB: begin
+          lsb_next[pointer[2:0]] = decision;
+          if (pointer != 4'd0) begin
+            if (decision) dp_next = dp | switch_bit(pointer - 4'd1);
+            else dn_next = dn | switch_bit(pointer - 4'd1);
+            pointer_next = pointer - 4'd1;
+          end else if (window_test) begin
+            finish = 1'b1;
+            result_next = {msb_q, lsb_next};
+            sath_next = &lsb_next;
+            satl_next = ~|lsb_next;
+          end else if (&lsb_next || ~|lsb_next) begin
+            // saturated: back to the held sample, then a whole conventional search
+            saturated_next = 1'b1;
+            lsb_flags_next = {&lsb_next, ~|lsb_next};
+            dp_next = 9'd0;
+            dn_next = 9'd0;
+            long_next = 1'b1;
+            pointer_next = 4'd9;
+            state_next = S_CONV;
+          end else begin
+            finish = 1'b1;
+            result_next = 10'(window_base + 12'(lsb_next));
+            pred_next = 1'b1;
+          end
         end
+
+        default: state_next = S_END;
+      endcase
+
+      if (finish) begin
+        dp_next = 9'd0;
+        dn_next = 9'd0;
+        long_next = 1'b1;
+        state_next = S_END;
       end
-
-      S_END: state_next = S_FIN;
-
-      default: state_next = S_FIN;
-    endcase
-
-    if (finish) begin
-      dp_next = 9'd0;
-      dn_next = 9'd0;
-      long_next = 1'b1;
-      state_next = S_END;
     end
   end
 
+  // DECISION
+  // cmp meets one multiplexer in front of each register and nothing else.
   always_ff @(posedge rdy or posedge conv_reset) begin
     if (conv_reset) begin
       state <= S_FIRST;
@@ -295,22 +314,30 @@ module sar_logic (
       long_settle <= 1'b0;
       saturated <= 1'b0;
       lsb_flags <= 2'b00;
+      result <= 10'd0;
+      {result_sath, result_satl, result_pred} <= 3'b000;
+      fin <= 1'b0;
     end else begin
-      state <= state_next;
-      pointer <= pointer_next;
-      checks_left <= checks_left_next;
-      code <= code_next;
-      lsb <= lsb_next;
-      dp <= dp_next;
-      dn <= dn_next;
-      ens <= ens_next;
-      long_settle <= long_next;
-      saturated <= saturated_next;
-      lsb_flags <= lsb_flags_next;
+      state <= state_t'(cmp ? after[1].state_next : after[0].state_next);
+      pointer <= cmp ? after[1].pointer_next : after[0].pointer_next;
+      checks_left <= cmp ? after[1].checks_left_next : after[0].checks_left_next;
+      code <= cmp ? after[1].code_next : after[0].code_next;
+      lsb <= cmp ? after[1].lsb_next : after[0].lsb_next;
+      dp <= cmp ? after[1].dp_next : after[0].dp_next;
+      dn <= cmp ? after[1].dn_next : after[0].dn_next;
+      ens <= 1'b1;
+      long_settle <= cmp ? after[1].long_next : after[0].long_next;
+      saturated <= cmp ? after[1].saturated_next : after[0].saturated_next;
+      lsb_flags <= cmp ? after[1].lsb_flags_next : after[0].lsb_flags_next;
+      if (state != S_END) begin
+        result <= cmp ? after[1].result_next : after[0].result_next;
+        {result_sath, result_satl, result_pred} <= cmp
+          ? {after[1].sath_next, after[1].satl_next, after[1].pred_next}
+          : {after[0].sath_next, after[0].satl_next, after[0].pred_next};
+      end
+      fin <= state == S_END;
     end
   end
-
-  assign fin = state == S_FIN;
 
   // RESULT AND PREDICTOR UPDATE
   logic signed [11:0] error;
@@ -348,7 +375,7 @@ module sar_logic (
       seeded <= 1'b0;
       sat_count <= 1'b0;
       forced_count <= 3'd0;
-    end else if (conv && finish) begin
+    end else if (state == S_END) begin
       dout <= result;
       sath <= result_sath;
       satl <= result_satl;
