@@ -224,3 +224,55 @@ weight-32 plate, and then half a unit on VREF on each top plate. No simulation w
      - none
      - none needed
      - ``fullscale``, ``record``, ``ripple``, ``testmode`` at their corners
+
+Review of the decision capture
+------------------------------
+
+The change that keeps cmp away from the logic at the RDY edge was read from the specification and the change
+alone. The cases were worked edge by edge and run in Icarus beside the first logic, with an ideal array,
+comparator and clock generator, and with clock-to-output skews added to copies of the new logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With cmp registered alone and the drivers decoded from it and the state registers, 50 ps of skew
+       between those registers at the second decision of a one-check window (input at 150 LSB, window +5)
+       releases the whole preset and grounds the N-side weight-256 plate for the length of the skew; 420
+       directed conversions gave 3,446 such pulses, with the codes still right.
+     - minor
+     - The drivers are registers again. Both outcomes of a decision are decoded before it, and cmp selects
+       between them in one multiplexer in front of every register.
+     - the flow's timing of cmp against its own RDY edge (``logic_flow``); ``energy`` and ``ripple`` on
+       the transistors
+   * - A CLKS edge 1 ns after the last decision of the longest conversion (window +14, three checks, LSB
+       search saturated low, reconversion) gives no code, where the first logic gave DOUT 911 and SATL, so
+       the predictor and the saturation count stay behind.
+     - minor
+     - None in the logic. The conversion also ended only on that RDY edge before (TRK rose there), so the
+       conversion time is unchanged; such a CLKS edge abandons the conversion under the rule for late
+       conversions.
+     - logic bench (a CLKS edge before the end); the conversion-time budget at ss_cold
+   * - Paths from the RDY edge to the driver pins have no slack unless the pins carry an output delay.
+     - minor
+     - The flow's constraints bound RDY to every driver and LONG_SETTLE pin by the shortest settle delay at
+       ff_hot and print the margin.
+     - ``logic_flow`` (driver margin)
+   * - The register that captures cmp has the least hold margin in the design, since RDY must reach it
+       through the RDY tree before the comparator resets cmp.
+     - minor
+     - cmp's hold window after its RDY edge is taken from the clock generator's bench and checked by the
+       flow's timing.
+     - ``logic_flow`` (cmp hold)
+   * - Cases worked with no fault: every mode, far windows with one, two and three checks and a
+       disagreement at each, LSB saturation high and low with reconversion, four forced conversions and
+       the re-seed, all 16 TM=10 windows at the centre, above and below, ALPHA 0 to 7, CLKS edges at every
+       other point of a conversion, reset after every RDY edge of a conversion and a 10 ps reset glitch,
+       4,000 random conversions with no unknown output after reset.
+     - none
+     - none needed
+     - logic bench and reset test
