@@ -230,7 +230,10 @@ Review of the decision capture
 
 The change that keeps cmp away from the logic at the RDY edge was read from the specification and the change
 alone. The cases were worked edge by edge and run in Icarus beside the first logic, with an ideal array,
-comparator and clock generator, and with clock-to-output skews added to copies of the new logic.
+comparator and clock generator, and with clock-to-output skews added to copies of the new logic. The
+reading was of a first version that decoded the drivers from registers; the built version follows its first
+finding, and its no-fault cases were worked on that first version. The built version was compared with the
+first logic in Icarus (design notes, logic in the simulator).
 
 .. list-table::
    :header-rows: 1
