@@ -26,7 +26,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clks) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-+ v(valid) v(pred) v(forced) v(sath) v(satl) v(vdda_src) v(vref_src) i(vdda) i(vref)
++ v(valid) v(pred) v(forced) v(sath) v(satl) v(vdda_src) v(vref_src) v(vddd_src) i(vdda) i(vref) i(vddd)
 
 * the same record twice, predictive then conventional
 tran 5n 25.02u
@@ -36,7 +36,8 @@ if length(time) < 100
   quit 1
 end
 wrdata energy_pred.txt v(clks) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1)
-+ v(dout0) v(valid) v(pred) v(forced) v(sath) v(satl) v(vdda_src) v(vref_src) i(vdda) i(vref)
++ v(dout0) v(valid) v(pred) v(forced) v(sath) v(satl) v(vdda_src) v(vref_src) v(vddd_src) i(vdda) i(vref)
++ i(vddd)
 
 alterparam conventional = 1
 reset
@@ -46,6 +47,7 @@ if length(time) < 100
   quit 1
 end
 wrdata energy_conv.txt v(clks) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1)
-+ v(dout0) v(valid) v(pred) v(forced) v(sath) v(satl) v(vdda_src) v(vref_src) i(vdda) i(vref)
++ v(dout0) v(valid) v(pred) v(forced) v(sath) v(satl) v(vdda_src) v(vref_src) v(vddd_src) i(vdda) i(vref)
++ i(vddd)
 .endc
 .end

@@ -132,11 +132,12 @@ def test_average_power_of_a_drawn_current():
 
 
 # ENERGY
-def supplied_run(codes, vdda_amps, vref_amps):
+def supplied_run(codes, vdda_amps, vref_amps, vddd_amps=7e-6):
     table = digital_run(codes)
     time = table["time"]
     table.update({"v(vdda_src)": time * 0 + VDD, "i(vdda)": time * 0 - vdda_amps,
-                  "v(vref_src)": time * 0 + 1.0, "i(vref)": time * 0 - vref_amps})
+                  "v(vref_src)": time * 0 + 1.0, "i(vref)": time * 0 - vref_amps,
+                  "v(vddd_src)": time * 0 + VDD, "i(vddd)": time * 0 - vddd_amps})
     return table
 
 
@@ -145,12 +146,13 @@ def test_record_energy_splits_the_supplies():
     # four periods from the first edge
     assert energy["vdda"] == pytest.approx(VDD * 5e-6 * 4e-6, rel=1e-3)
     assert energy["vref"] == pytest.approx(1.0 * 2e-6 * 4e-6, rel=1e-3)
+    assert energy["vddd"] == pytest.approx(VDD * 7e-6 * 4e-6, rel=1e-3)
     assert len(samples["edge"]) == 4
 
 
 def test_energy_figures_per_sample_and_ratio():
-    predictive = {"vdda": 3e-12, "vref": 1e-12}
-    conventional = {"vdda": 4e-12, "vref": 4e-12}
+    predictive = {"vdda": 3e-12, "vref": 1e-12, "vddd": 8e-12}
+    conventional = {"vdda": 4e-12, "vref": 4e-12, "vddd": 2e-12}
     samples = {"edge": np.arange(4) * PERIOD, "pred": np.array([0, 1, 1, 1])}
     figures = energy_figures(predictive, conventional, samples)
     assert figures["energy_ratio"] == pytest.approx(0.5)
@@ -158,6 +160,10 @@ def test_energy_figures_per_sample_and_ratio():
     assert figures["predictive_sample_pj"] == pytest.approx(1.0)
     assert figures["conventional_vref_pj"] == pytest.approx(4.0)
     assert figures["predictive_vdda_pj"] == pytest.approx(3.0)
+    # VDDD is printed but stays out of the ratio
+    assert figures["predictive_vddd_pj"] == pytest.approx(8.0)
+    assert figures["predictive_vddd_sample_pj"] == pytest.approx(2.0)
+    assert figures["predictive_pj"] == pytest.approx(4.0)
     assert figures["pred_count"] == 3
 
 
