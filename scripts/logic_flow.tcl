@@ -52,6 +52,7 @@ if {[llength [info commands read_db]]} {
 # FLOW
 # With the argument "timing" only the timing sessions are run again, on the last routed design.
 if {[lindex $argv 0] ne "timing"} {
+  file delete -force $work
   file mkdir $work
   set started [clock milliseconds]
   exec make -C $flow_home DESIGN_CONFIG=[file join $root flow sar_logic config.mk] WORK_HOME=$work \

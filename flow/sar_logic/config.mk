@@ -29,6 +29,7 @@ export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 # Liberty limits every net to a fanout of 8, the clock tree too.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export PRE_CTS_TCL = $(FLOW_DIR)/pre_cts.tcl
 
 # ROUTING
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
