@@ -41,6 +41,124 @@ Logic in the simulator
   transition through another state code could end a conversion early. fin is now a register set on the RDY
   edge that updates DOUT, and conv's clear holds until conv itself has fallen and reset it.
 
+Logic flow
+----------
+
+sar_logic goes through the stock OpenROAD-flow-scripts flow of the kit (platform ihp-sg13g2, sg13g2_stdcell)
+from one Tcl script, ``scripts/logic_flow.tcl``, which ``make flow`` and the ``logic_flow`` bench run. The
+design configuration, the SDC and two small Tcl hooks are in ``flow/sar_logic/``. The script empties
+``build/flow`` and runs the flow there with two threads. OpenSTA (in openroad) then times the routed design
+with the SPEF of the final extraction, once with the slow and once with the fast Liberty alone, each with the
+5 % derate of the SDC. A third session at the typical Liberty estimates the power. ``measure/logic_flow.py``
+reads the route log, the DRC report and the OpenSTA reports, and fails on any report that is missing or that
+it cannot read.
+
+=====================  ==============================================================================
+setting                value
+=====================  ==============================================================================
+SYNTH_HDL_FRONTEND     slang, since yosys's own frontend rejects the casts and the typedef enum
+CORNERS                slow (1.08 V, 125 C) and fast (1.32 V, -40 C), repaired in the same run
+margins                HOLD_SLACK_MARGIN 0.1 ns, SETUP_SLACK_MARGIN 0.05 ns
+clock tree             CTS_CLUSTER_SIZE 8 (Liberty's fanout limit), CTS_BUF_DISTANCE 100 um
+tracks                 0.48 um in x and 0.42 um in y on Metal1 to Metal5 (MAKE_TRACKS)
+global routing         layer adjustment 0.3 (FASTROUTE_TCL)
+fill                   sg13g2_fill_1 and sg13g2_fill_2, no decap cells
+RDY delay              three sg13g2_dlygate4sd3_1 between the RDY pin and the clock tree (PRE_CTS_TCL)
+floorplan              CORE_UTILIZATION 35 %, PLACE_DENSITY 0.6
+=====================  ==============================================================================
+
+The SDC takes its clock generator figures from the ``clkgen`` bench (schematic, commit 8bed0c8), always at
+ff_hot, where the cycle, the lead and the hold are shortest. The lead and the hold are taken at the logic side
+of the interface buffers. The cycle ends at the next CLKC rise and the hold at the CLKC fall, so both leave out
+the comparator's own delays and are lower bounds.
+
+============================  ======  =======  ======  ===============================================
+figure (ns)                   tt      ss_cold  ff_hot  use in the SDC
+============================  ======  =======  ======  ===============================================
+rdy_cycle_ns                  14.995  19.284   14.744  RDY period
+short_ns                      11.974  15.064   11.995  bound on RDY pin to driver pins
+first_ns                      12.210  15.459   12.131  bound on the crossings from CLKS to RDY
+cmp_lead_ns                   0.149   0.247    0.103   cmp arrives this long before the RDY edge
+cmp_hold_ns                   2.526   3.388    2.414   cmp holds at least this long after the RDY edge
+============================  ======  =======  ======  ===============================================
+
+The checks mean the following.
+
+* CLKS has a period of 1000 ns. RDY has the shortest RDY cycle, 14.744 ns.
+* Setup of cmp is checked against the same RDY edge that captures it (multicycle 0). cmp must reach every
+  register that it feeds before the RDY edge, made from the same comparator edge, reaches that register.
+* Hold of cmp is checked against that same edge too (multicycle -1). cmp must not change at any register
+  until that edge has passed it by the hold time, and it changes no earlier than cmp_hold_ns after the edge.
+* The drivers (DP, DN, ENS, LONG_SETTLE, TRK) carry an output delay of the RDY period less the short settle
+  delay, so a path from the RDY pin through a register to a driver pin must fit inside 11.995 ns.
+* The two clock domains keep bounds on their crossings with set_max_delay. A path from CLKS to the RDY
+  registers (conv releasing their reset, tm_q, msb_q and alpha_q) has 12.131 ns, because no RDY edge comes
+  before GO has run the first strobe. A path from RDY to the CLKS registers and the status pins (fin, the
+  update toggle, DOUT) has 300 ns, the shortest track time. Hold is not checked across the domains.
+  RST_N to the RDY registers is false, since RDY is still while conv is held low by the same reset.
+* Every input is driven by an sg13g2_buf_1, and every output is loaded by the Liberty input capacitance of
+  the cells of ``spice/sar_adc.spice`` that it drives (DOUT and the flags by an sg13g2_buf_1).
+
+The last run is the ``logic_flow`` bench (``signoff sim signoff/adc.toml logic_flow``, commit 988e0a8, routed
+and extracted design):
+
+=========================  ========  ========  ======================================
+figure                     slow      fast      figure printed
+=========================  ========  ========  ======================================
+worst setup slack (ns)     0.437     0.273     setup_slack_ns = 0.273
+worst hold slack (ns)      0.392     0.162     hold_slack_ns = 0.162
+cmp setup margin (ns)      0.437     0.273     cmp_margin_ns = 0.437 (slow)
+cmp hold margin (ns)       0.525     1.592     cmp_hold_ns = 0.525
+driver margin (ns)         8.967     10.701    driver_margin_ns = 8.967
+cmp arrival (ns)           1.749     0.737     cmp_arrival_ns = 1.749 (slow)
+=========================  ========  ========  ======================================
+
+Routing DRC and antenna violations are 0. The cmp arrival counts from the cmp pin to the register that
+captures it (dp[7] at both corners). The design has 1937 cells (121 registers) on a core of 67,000 um2 at
+36 % utilization. The power at typical is 105.7 uW at 1 MS/s, an estimate from report_power with about one
+net in 20 changing at each of 10 RDY edges a sample and cmp changing once a decision, not from gate-level
+activity. Of the 105.7 uW, 59.7 uW is the registers and 33.9 uW the clock trees. The flow took 320 s of wall
+time, and the whole script took 322 s of wall time and 537 s of CPU time (515 s user and 22 s system, from
+``/usr/bin/time`` on the same commit). Detailed routing took 229 s of the 320 s.
+
+What the flow does not cover:
+
+* TRK rises at the end of a conversion through conv's asynchronous clear (fin clears conv). That path is
+  not timed, because OpenSTA leaves preset and clear arcs out by default. fin is set one RDY edge after the
+  drivers have returned to VREF, so the order does not rest on it.
+* The cmp lead comes from the clock generator bench, whose comparator is a standard-cell stand-in (an
+  sg13g2_and2_1 output), not sar_comp.
+* The flow's extraction rules have one RC set, so slow and fast read the same SPEF. The 5 % derate covers
+  nets as well as cells.
+* The clock generator figures are at ff_hot and are held against both Liberty corners, which span 1.08 V,
+  125 C to 1.32 V, -40 C, wider than the specification's temperature range.
+* The whole-circuit benches still see the logic through 1 ns bridges on every pin. They do not model the
+  RDY delay, which puts the capture edge 2.27 ns after the RDY pin at the slow corner and 0.98 ns at the
+  fast corner.
+
+Failures met while building the flow:
+
+* **Both derates in one command.** ``set_timing_derate -early 0.95 -late 1.05`` stopped the first read of the
+  SDC with STA-0110. The SDC sets the early and late derates in two commands.
+* **The first logic missed the cmp check by 7.15 ns.** With the logic before the decision capture (commit
+  3aec624), cmp ran through the predictor update to slope[8] on the same edge, -7.153 ns at slow. This is the
+  race that the decision capture removes (see Logic in the simulator).
+* **The decision capture still missed it by 1.0 ns.** After the merge of the decision capture (commit
+  fd09132) the slow corner read -0.997 ns from cmp to result[8]. Synthesis folds the cmp multiplexer into the
+  register enables and the logic after it, so cmp passes six gates and its own buffers to 61 registers, while
+  RDY reaches them through three levels of clock buffers in 0.60 ns with a lead of only 0.10 ns. A single
+  multiplexer behind a two-level buffer tree would still need about 0.7 ns. Three delay cells between the
+  RDY pin and the clock tree (``flow/sar_logic/pre_cts.tcl``) delay the capture by 1.76 ns at slow, which
+  stays inside the 2.41 ns window in which cmp is valid. Two cells gave -0.03 ns before repair in a trial
+  session, so a third was added for margin.
+* **insert_buffer crashed openroad.** Without -buffer_name, insert_buffer stopped openroad with signal 11,
+  and a second insertion behind a dont_touch instance failed with RSZ-3003. The hook names the cells and
+  marks them dont_touch once all three are in.
+* **Propagated activity put the logic at 577 uW.** With activity propagated from cmp alone, dout read 9.3
+  MHz of toggles against one update a sample. The power session sets the activity of every net instead.
+* **The worst driver path came from CLKS.** The first driver report picked conv to TRK, a CLKS path under
+  the crossing bound. The driver figure now takes paths launched by RDY alone.
+
 Clock generator
 ---------------
 

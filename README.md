@@ -61,8 +61,10 @@ reads 0.25, 0.23 and 0.28 LSB at tt, ss_cold and ff_hot (at most 3 LSB), the LSB
 and -0.30 % (within 1.5 %), the top-plate parasitic share 2.65, 2.45 and 2.91 % (at most 4 %), and the sine
 error rebuilt from its bit and preset steps under mismatch (project row `array_sine_error`, ten seeds a
 corner) at most 0.202, 0.202 and 0.218 LSB rms (at most 0.23); DRC and LVS pass and the planted layout fault
-is caught. The rows of the model, the logic bench and reset test and the logic flow have no bench yet; they
+is caught. The rows of the model and of the logic bench and reset test have no bench yet; they
 stand in `signoff/pending` with the parts still to be built, as does the simulation cost of the sign-off.
+The logic flow's rows are judged by the `logic_flow` bench (`make flow`), which has not been part of a CI run
+yet; its figures are in `doc/design_notes.rst`.
 
 ## Getting started
 
