@@ -44,19 +44,22 @@ set_load [pin_load sg13g2_buf_1] $status
 
 # COMPARATOR DECISION
 # RDY is made from the same comparator edge as cmp, through the ready detect, so cmp arrives only cmp_lead
-# ahead of the RDY edge that must capture it. Setup is checked against that same edge (multicycle 0), and hold
-# against it too (multicycle -1), since cmp stays valid until the comparator is reset after CLKC falls.
+# ahead of the RDY edge that must capture it. Setup is checked against that same edge (multicycle 0): cmp must
+# reach every register before that edge does. Hold is checked against it too (multicycle -1): cmp must stay
+# until that edge has passed every register, and it changes no earlier than cmp_hold after the edge, when
+# CLKC falls and the comparator is reset.
 set_input_delay -clock rdy -max [expr {-$cmp_lead}] [get_ports cmp]
 set_input_delay -clock rdy -min $cmp_hold [get_ports cmp]
 set_multicycle_path -setup 0 -from [get_ports cmp]
 set_multicycle_path -hold -1 -from [get_ports cmp]
 
 # DRIVERS
-# A step of the drivers launched at an RDY edge must be complete within the short settle delay.
+# A driver step launched by an RDY edge must reach the pins within the short settle delay.
 set_output_delay -clock rdy -max [expr {$rdy_cycle - $short_settle}] $drivers
 set_output_delay -clock rdy -min 0 $drivers
 
 # SAMPLING CLOCK PINS
+# The outside pins get a fifth of the sample period, and the status pins must settle before the next CLKS edge.
 set_input_delay -clock clks -max 200 [concat $settings [get_ports rst_n]]
 set_input_delay -clock clks -min 0 [concat $settings [get_ports rst_n]]
 set_output_delay -clock clks -max 0 $status
