@@ -99,8 +99,8 @@ The checks mean the following.
 * Every input is driven by an sg13g2_buf_1, and every output is loaded by the Liberty input capacitance of
   the cells of ``spice/sar_adc.spice`` that it drives (DOUT and the flags by an sg13g2_buf_1).
 
-The last run is the ``logic_flow`` bench (``signoff sim signoff/adc.toml logic_flow``, commit 988e0a8, routed
-and extracted design):
+The last run is the ``logic_flow`` bench (``signoff sim signoff/adc.toml logic_flow``, commit 7111eeb, routed
+and extracted design). Commit 988e0a8 gave the same figures:
 
 =========================  ========  ========  ======================================
 figure                     slow      fast      figure printed
@@ -117,9 +117,9 @@ Routing DRC and antenna violations are 0. The cmp arrival counts from the cmp pi
 captures it (dp[7] at both corners). The design has 1937 cells (121 registers) on a core of 67,000 um2 at
 36 % utilization. The power at typical is 105.7 uW at 1 MS/s, an estimate from report_power with about one
 net in 20 changing at each of 10 RDY edges a sample and cmp changing once a decision, not from gate-level
-activity. Of the 105.7 uW, 59.7 uW is the registers and 33.9 uW the clock trees. The flow took 320 s of wall
-time, and the whole script took 322 s of wall time and 537 s of CPU time (515 s user and 22 s system, from
-``/usr/bin/time`` on the same commit). Detailed routing took 229 s of the 320 s.
+activity. Of the 105.7 uW, 59.7 uW is the registers and 33.9 uW the clock trees. The bench took 323 s of wall
+time and 539 s of CPU time (517 s user and 21 s system, ``/usr/bin/time`` of the ``signoff sim`` run), of
+which the flow itself took 311 s of wall time. Detailed routing is the longest step, 229 s on commit 988e0a8.
 
 What the flow does not cover:
 

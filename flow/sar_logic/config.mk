@@ -10,6 +10,8 @@ export PLATFORM = ihp-sg13g2
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(PROJECT_DIR)/rtl/sar_logic.sv
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+
+# the RDY period, since the flow would take the first period of the SDC, which is CLKS's
 export ABC_CLOCK_PERIOD_IN_PS = 14700
 
 # CORNERS
@@ -34,5 +36,5 @@ export PRE_CTS_TCL = $(FLOW_DIR)/pre_cts.tcl
 # ROUTING
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-# Decap cells are left out of the fill, because the stock ones break the routing rules.
+# The fill goes in after detailed routing, so it holds no decap cells.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
