@@ -13,7 +13,7 @@ JOBS ?= $(shell nproc)
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists cosim stimuli layout kit-rules clkgen-schematic clkgen-sweep record mismatch crossings test clean
+.PHONY: all netlists cosim stimuli layout kit-rules clkgen-schematic clkgen-sweep record mismatch crossings model-smoke test clean
 
 all: netlists cosim stimuli layout
 
@@ -76,6 +76,17 @@ kit-rules: build/layout/sar_dac.gds
 
 doc/sar_dac.png: build/layout/sar_dac.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
+# MODEL
+MODEL_SOURCES := rtl/sar_logic.sv rtl/sar_model.sv
+
+build/model/smoke.vvp: $(MODEL_SOURCES) tests/model_smoke_tb.sv
+	mkdir -p build/model
+	iverilog -g2012 -o $@ $^
+
+model-smoke: build/model/smoke.vvp
+	vvp -n $< +model_params=tests/cases/model_ideal.txt | tee build/model/smoke.log
+	grep -q '^PASS' build/model/smoke.log
 
 # MAIN JOB
 # the 24-sample record at tt, printed sample by sample
