@@ -13,7 +13,7 @@ JOBS ?= $(shell nproc)
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists cosim stimuli layout kit-rules clkgen-schematic clkgen-sweep record mismatch crossings model-smoke test clean
+.PHONY: all netlists cosim stimuli layout kit-rules clkgen-schematic clkgen-sweep record mismatch crossings model-smoke logic-bench logic-reset test clean
 
 all: netlists cosim stimuli layout
 
@@ -87,6 +87,18 @@ build/model/smoke.vvp: $(MODEL_SOURCES) tests/model_smoke_tb.sv
 model-smoke: build/model/smoke.vvp
 	vvp -n $< +model_params=tests/cases/model_ideal.txt | tee build/model/smoke.log
 	grep -q '^PASS' build/model/smoke.log
+
+# LOGIC BENCHES
+# Both compile on every run, so that a patched copy of the logic is never judged on a stale build.
+logic-bench:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/logic_bench.vvp $(MODEL_SOURCES) tests/logic/logic_bench.sv
+	vvp -n build/logic/logic_bench.vvp +model_params=tests/cases/model_ideal.txt
+
+logic-reset:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/logic_reset.vvp $(MODEL_SOURCES) tests/logic/logic_reset.sv
+	vvp -n build/logic/logic_reset.vvp +model_params=tests/cases/model_ideal.txt
 
 # MAIN JOB
 # the 24-sample record at tt, printed sample by sample
