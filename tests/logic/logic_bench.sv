@@ -106,7 +106,10 @@ module logic_bench;
   localparam int LATE_EDGE = 18;
   localparam int RESET_CUT = 19;
   localparam int TM11 = 20;
-  localparam int GAIN = 21;                // eight bins, predictive conversions at each ALPHA
+  localparam int PREDICTION_CLAMP = 21;
+  localparam int WINDOW_CLAMP = 22;
+  localparam int ROUNDING_TIE = 23;
+  localparam int GAIN = 24;                // eight bins, predictive conversions at each ALPHA
   localparam int BINS = GAIN + 8;
 
   int    hits[BINS];
@@ -134,6 +137,9 @@ module logic_bench;
     bin_names[SLOPE_LIMIT] = "slope at its limit";
     bin_names[LATE_EDGE] = "conversion cut by CLKS";
     bin_names[RESET_CUT] = "reset during a conversion";
+    bin_names[PREDICTION_CLAMP] = "prediction clamped to 0 or 1023";
+    bin_names[WINDOW_CLAMP] = "window clamped to k = +-15";
+    bin_names[ROUNDING_TIE] = "prediction halfway between windows";
     for (int gain = 0; gain < 8; gain++) bin_names[GAIN + gain] = $sformatf("prediction at ALPHA=%0d", gain);
   end
 
@@ -176,6 +182,15 @@ module logic_bench;
   function automatic int window_index(input int predicted);
     window_index = clamp(round_half_up((predicted - 512) / 32.0), -15, 15);
   endfunction
+
+  task automatic count_prediction;
+    int raw, k;
+    raw = round_half_up(ref_amplitude + ref_slope);
+    k = round_half_up((clamp(raw, 0, 1023) - 512) / 32.0);
+    if (raw < 0 || raw > 1023) hits[PREDICTION_CLAMP]++;
+    if (k < -15 || k > 15) hits[WINDOW_CLAMP]++;
+    if ((raw - 16) % 32 == 0) hits[ROUNDING_TIE]++;
+  endtask
 
   function automatic int confirmations(input int magnitude);
     if (magnitude <= 9) confirmations = 1;
@@ -271,7 +286,10 @@ module logic_bench;
 
   task automatic commit_prediction;
     hits[exp_bin]++;
-    if (exp_mode == 0 && ref_seeded && ref_forced_left == 0) hits[GAIN + alpha_used]++;
+    if (exp_mode == 0 && ref_seeded && ref_forced_left == 0) begin
+      hits[GAIN + alpha_used]++;
+      count_prediction();
+    end
     if (exp_mode == 2) begin
       // window test leaves the predictor and the saturation count alone
     end else if (exp_mode != 0) begin
@@ -385,6 +403,25 @@ module logic_bench;
     #(PERIOD_NS / 2 - SETUP_NS);
   endtask
 
+  // TM, ALPHA, MSB_IN and the input all move during the conversion, which must follow their values at the edge.
+  task automatic disturbed_sample(input int mode, input int gain, input int msb, input int code);
+    real held_p, held_n;
+    set_pins(mode, gain, msb, code);
+    #(SETUP_NS);
+    start_conversion(mode, msb);
+    #30;
+    held_p = vinp;
+    held_n = vinn;
+    tm = ~tm;
+    alpha = ~alpha;
+    msb_in = ~msb_in;
+    vinp = held_n;
+    vinn = held_p;
+    #(PERIOD_NS / 2 - 31);
+    clks = 1'b0;
+    #(PERIOD_NS / 2 - SETUP_NS);
+  endtask
+
   task automatic predictive(input int gain, input int code);
     sample(0, gain, 0, code);
   endtask
@@ -471,6 +508,13 @@ module logic_bench;
     end_group();
   endtask
 
+  // DC on every prediction halfway between two windows, which rounds up to the higher one
+  task automatic rounding_ties;
+    begin_group("ties");
+    for (int j = 1; j <= 30; j++) settle_at(j % 8, 16 + 32 * j, 2);
+    end_group();
+  endtask
+
   task automatic alpha_ramps;
     begin_group("alpha");
     for (int gain = 0; gain < 8; gain++) begin
@@ -506,6 +550,7 @@ module logic_bench;
     far_case(860, 950);
     far_case(960, 300);
     far_case(960, 800);
+    far_case(960, 790);
     far_case(960, 880);
     far_case(960, 910);
     far_case(960, 991);
@@ -521,6 +566,7 @@ module logic_bench;
     far_case(163, 73);
     far_case(63, 723);
     far_case(63, 223);
+    far_case(63, 233);
     far_case(63, 143);
     far_case(63, 113);
     far_case(63, 32);
@@ -556,6 +602,14 @@ module logic_bench;
 
     // the ends of the range, where the clamped window puts the code on its edge
     foreach (range_ends[i]) settle_at(4, range_ends[i], 8);
+
+    // steep ramps into both ends, so that the prediction and the window clamp
+    settle_at(1, 700, 1);
+    for (int n = 1; n <= 7; n++) predictive(1, clamp(700 + 45 * n, LOWEST_CODE, HIGHEST_CODE));
+    repeat (3) predictive(1, HIGHEST_CODE);
+    settle_at(1, 330, 1);
+    for (int n = 1; n <= 7; n++) predictive(1, clamp(330 - 45 * n, LOWEST_CODE, HIGHEST_CODE));
+    repeat (3) predictive(1, LOWEST_CODE);
     end_group();
   endtask
 
@@ -593,6 +647,13 @@ module logic_bench;
     // ALPHA changed during a ramp
     settle_at(3, 500, 1);
     for (int n = 1; n <= 12; n++) predictive(n < 6 ? 3 : 0, 500 + 9 * n);
+
+    // pins that move during the conversion
+    settle_at(2, 600, 1);
+    for (int n = 1; n <= 4; n++) disturbed_sample(0, 2, 0, 600 + 5 * n);
+    disturbed_sample(2, 5, 9, 600);
+    disturbed_sample(1, 7, 3, 250);
+    disturbed_sample(3, 1, 12, 800);
     end_group();
   endtask
 
@@ -705,6 +766,7 @@ module logic_bench;
     conventional_modes();
     window_test();
     window_edges();
+    rounding_ties();
     alpha_ramps();
     far_windows();
     saturation();
