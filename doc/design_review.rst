@@ -31,8 +31,8 @@ First review
    * - Windows aligned to 64 codes saturate for ever on a DC input at an edge code.
      - serious
      - Window centred on the prediction, k = round((p - 512)/32); TM=10 keeps the 16 aligned windows.
-     - ``ripple`` bench (predictive DC input, ``pred_count``); logic bench with DC inputs at every edge code and
-       the model's ECG record (pending)
+     - ``ripple`` bench (predictive DC input, ``pred_count``); ``logic_bench`` with DC inputs on every window
+       edge code from 32 to 991; the model's ECG record (pending)
    * - The bridge tolerance eats the SNDR margin.
      - serious
      - Bridge sized from the LSB node's own parasitics; re-sized once from the first extraction.
@@ -48,11 +48,11 @@ First review
    * - A conversion cut by the next CLKS edge took its sample with no track time.
      - serious
      - The late conversion is abandoned with no output and the switches track to the following edge.
-     - logic bench with a shortened CLKS period (pending)
+     - ``logic_bench`` (CLKS edges after 1 to 12 decisions, then the skipped sample)
    * - Predictor state crossed test-mode changes.
      - serious
      - Re-seed on every entry to TM=00; predictor and saturation count frozen in TM=10.
-     - logic bench mode-change sequence (pending)
+     - ``logic_bench`` mode-change sequence
    * - Switches closing before the drivers return kick a plate above VDDD.
      - minor
      - Drivers return to VREF first, one long settle, then the switches close.
@@ -64,7 +64,8 @@ First review
    * - VALID defined on a changed DOUT never pulses on a flat input.
      - minor
      - VALID rises at every update and falls at the next CLKS rising edge.
-     - every whole-circuit bench reads VALID before each edge (``missing_codes``); logic bench (pending)
+     - every whole-circuit bench reads VALID before each edge (``missing_codes``); ``logic_bench`` counts
+       the VALID rises of every period
    * - kT/C and SNDR margin figures were optimistic.
      - minor
      - Budget corrected to 0.23 mV at ff_hot and a 2 to 3 dB margin.
@@ -101,7 +102,8 @@ Second review
      - serious
      - Ordinary decisions first, then the rest of the MSBs preset at once: one decision for abs(k) up to 9, two
        for 10 to 13, three for 14 and 15; k clamped to 15; any disagreement is a saturation.
-     - ``overrange`` (code 800 is predicted); logic bench (pending)
+     - ``overrange`` (code 800 is predicted); ``logic_bench`` (one, two and three confirmations, each
+       passed and missed)
    * - Top-plate parasitics scale the DAC and not the input, so the converter clips inside its full scale and
        the old ramp within 0.9 FS hid it.
      - serious
@@ -211,7 +213,7 @@ weight-32 plate, and then half a unit on VREF on each top plate. No simulation w
        at k = 15, because the gain is below 1.
      - minor
      - None yet. The clamp is a logic case and belongs to the logic bench.
-     - logic bench (pending)
+     - ``logic_bench`` (steep ramps into both ends clamp the prediction and the window)
    * - The gain-setting capacitor sits in the top level, outside the drawn array, so block runs of the array
        alone miss it.
      - minor

@@ -203,7 +203,7 @@ module logic_bench;
   endtask
 
   task automatic predict(input int mode, input int msb, input int code);
-    int k, base, lsb, confirm, trial;
+    int k, base, lsb, confirm, needed, trial;
     bit up, agreed;
 
     exp_mode = mode;
@@ -249,7 +249,8 @@ module logic_bench;
       end else begin
         agreed = 1'b1;
         exp_decisions = 1;
-        for (confirm = 2; confirm <= confirmations(k < 0 ? -k : k) && agreed; confirm++) begin
+        needed = confirmations(k < 0 ? -k : k);
+        for (confirm = 2; confirm <= needed && agreed; confirm++) begin
           trial = k > 0 ? 1024 - (1024 >> confirm) : 1024 >> confirm;
           exp_decisions++;
           agreed = (code >= trial) == (k > 0);
@@ -257,7 +258,7 @@ module logic_bench;
         if (agreed) begin
           window_search(code, base, lsb);
           exp_decisions += 6;
-          exp_bin = ONE_CONFIRM + exp_decisions - 7;
+          exp_bin = ONE_CONFIRM + needed - 1;
         end else begin
           // the confirming decisions were ordinary ones, so the search just goes on
           exp_saturated = 1'b1;
@@ -279,8 +280,6 @@ module logic_bench;
   endtask
 
   function automatic real limit_slope(input real slope);
-    if (slope >= 127.0) hits[SLOPE_LIMIT]++;
-    if (slope <= -127.0) hits[SLOPE_LIMIT]++;
     limit_slope = slope > 127.0 ? 127.0 : (slope < -127.0 ? -127.0 : slope);
   endfunction
 
@@ -311,6 +310,7 @@ module logic_bench;
       end
     end else begin
       ref_slope = limit_slope(ref_slope + (exp_code - exp_prediction) / real'(2 ** alpha_used));
+      if (ref_slope == 127.0 || ref_slope == -127.0) hits[SLOPE_LIMIT]++;
       ref_amplitude = exp_code;
       if (!exp_saturated) ref_pending = 1'b0;
       else if (ref_pending) begin
