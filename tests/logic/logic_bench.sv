@@ -356,7 +356,8 @@ module logic_bench;
         check_int("SATH", sath, exp_sath);
         check_int("SATL", satl, exp_satl);
         check_int("FORCED", forced, exp_forced);
-        check_int("decisions", model.decisions, exp_decisions);
+        check_int("RDY rises", rdy_rises, exp_decisions + 1);
+        check_int("decisions", model.decisions, exp_decisions + 1);
       end
       commit_prediction();
     end else begin
@@ -438,13 +439,14 @@ module logic_bench;
     if (rdy_rises < count) fail($sformatf("conversion ended after %0d of %0d RDY rises", rdy_rises, count));
   endtask
 
-  // The next CLKS edge comes after the given number of RDY rises, before the conversion ends. No code is
-  // expected for it nor for the sample at that edge, and the reference keeps its state.
+  // The next CLKS edge comes after the given number of RDY rises, at the latest between the last decision and
+  // the RDY edge that ends the conversion. No code is expected for it nor for the sample at that edge, and the
+  // reference keeps its state.
   task automatic cut_sample(input int mode, input int gain, input int msb, input int code, input int after);
     set_pins(mode, gain, msb, code);
     #(SETUP_NS);
     start_conversion(mode, msb);
-    if (after >= exp_decisions)
+    if (after > exp_decisions)
       $fatal(1, "cut after %0d RDY rises does not fall inside a %0d-decision conversion", after, exp_decisions);
     exp_open = 1'b0;
     hits[LATE_EDGE]++;
@@ -706,6 +708,17 @@ module logic_bench;
     sample(1, 2, 0, 500);
     cut_sample(0, 2, 0, 500, 4);
     repeat (3) predictive(2, 500);
+
+    // after the last decision, before the RDY edge that ends the conversion
+    cut_sample(0, 2, 0, 502, 6);
+    predictive(2, 502);
+    settle_at(2, 700, 2);
+    cut_sample(0, 2, 0, 705, 7);
+    predictive(2, 705);
+    cut_sample(1, 2, 0, 705, 10);
+    sample(2, 2, 11, 705);
+    cut_sample(2, 2, 11, 706, 7);
+    sample(2, 2, 11, 707);
     end_group();
   endtask
 
