@@ -478,24 +478,40 @@ module logic_bench;
   endtask
 
   // TEST GROUPS
-  int conventional_codes[16] = '{32, 33, 34, 255, 256, 257, 511, 512, 513, 640, 767, 768, 900, 989, 990, 991};
-  int window_offsets[8] = '{-48, -1, 0, 1, 32, 62, 63, 111};
-  int far_starts[7] = '{560, 800, 830, 860, 928, 960, 990};
-  int range_ends[6] = '{32, 33, 40, 983, 990, 991};
+  // Icarus 12 has no array literals, so the lists of codes are written out as calls.
+
+  // ALPHA and MSB_IN take arbitrary values, which conventional modes must ignore
+  task automatic conventional_at(input int mode, input int code);
+    sample(mode, code % 8, (code / 64) % 16, code);
+  endtask
 
   task automatic conventional_modes;
     begin_group("conventional");
-    foreach (conventional_codes[i]) sample(1, i % 8, 0, conventional_codes[i]);
-    foreach (conventional_codes[i]) sample(3, (i + 3) % 8, 15 - i, conventional_codes[i]);
+    for (int mode = 1; mode <= 3; mode += 2) begin
+      for (int code = 32; code <= 34; code++) conventional_at(mode, code);
+      for (int step = 256; step <= 768; step += 256)
+        for (int code = step - 1; code <= step + 1; code++) conventional_at(mode, code);
+      conventional_at(mode, 640);
+      conventional_at(mode, 900);
+      for (int code = 989; code <= 991; code++) conventional_at(mode, code);
+    end
     end_group();
   endtask
 
+  task automatic window_at(input int msb, input int offset);
+    if (reachable(64 * msb + offset)) sample(2, msb % 8, msb, 64 * msb + offset);
+  endtask
+
+  // both edges and their neighbours, the centre, and 48 codes outside
   task automatic window_test;
     begin_group("window test");
-    for (int m = 0; m < 16; m++)
-      foreach (window_offsets[i])
-        if (reachable(64 * m + window_offsets[i]))
-          sample(2, m % 8, m, 64 * m + window_offsets[i]);
+    for (int msb = 0; msb < 16; msb++) begin
+      window_at(msb, -48);
+      for (int offset = -1; offset <= 1; offset++) window_at(msb, offset);
+      window_at(msb, 32);
+      for (int offset = 62; offset <= 64; offset++) window_at(msb, offset);
+      window_at(msb, 111);
+    end
     end_group();
   endtask
 
@@ -537,12 +553,20 @@ module logic_bench;
     predictive(2, target);
   endtask
 
+  task automatic far_dc(input int code);
+    settle_at(3, code, 3);
+    settle_at(3, 1023 - code, 3);
+  endtask
+
   task automatic far_windows;
     begin_group("far windows");
-    foreach (far_starts[i]) begin
-      settle_at(3, far_starts[i], 3);
-      settle_at(3, 1023 - far_starts[i], 3);
-    end
+    far_dc(560);
+    far_dc(800);
+    far_dc(830);
+    far_dc(860);
+    far_dc(928);
+    far_dc(960);
+    far_dc(990);
     far_case(800, 400);
     far_case(800, 700);
     far_case(800, 900);
@@ -603,7 +627,10 @@ module logic_bench;
     for (int n = 1; n <= 10; n++) predictive(1, 690 + 10 * n);
 
     // the ends of the range, where the clamped window puts the code on its edge
-    foreach (range_ends[i]) settle_at(4, range_ends[i], 8);
+    for (int code = 32; code <= 33; code++) settle_at(4, code, 8);
+    settle_at(4, 40, 8);
+    settle_at(4, 983, 8);
+    for (int code = 990; code <= 991; code++) settle_at(4, code, 8);
 
     // steep ramps into both ends, so that the prediction and the window clamp
     settle_at(1, 700, 1);

@@ -28,30 +28,31 @@ module logic_reset;
     model.logic_core.satl, model.logic_core.pred, model.logic_core.forced
   };
 
-  string names[11] = '{"trk", "dp", "dn", "ens", "long_settle", "dout", "valid", "sath", "satl", "pred", "forced"};
-  int    widths[11] = '{1, 9, 9, 1, 1, 10, 1, 1, 1, 1, 1};
-
   bit watching = 1'b0;
   int unknown_outputs = 0;
   int checks = 0;
   int valid_rises = 0;
 
-  task automatic check_outputs;
-    int high;
-    logic [35:0] value;
-    value = outputs;
-    checks++;
-    high = 35;
-    foreach (names[i]) begin
-      bit unknown = 1'b0;
-      for (int bit_index = high; bit_index > high - widths[i]; bit_index--)
-        if ($isunknown(value[bit_index])) unknown = 1'b1;
-      if (unknown) begin
-        unknown_outputs++;
-        if (unknown_outputs <= 20) $display("unknown %s at %0.1f ns: %b", names[i], $realtime, value);
-      end
-      high -= widths[i];
+  task automatic check_output(input string name, input logic [9:0] value);
+    if ($isunknown(value)) begin
+      unknown_outputs++;
+      if (unknown_outputs <= 20) $display("unknown %s at %0.1f ns: %b", name, $realtime, value);
     end
+  endtask
+
+  task automatic check_outputs;
+    checks++;
+    check_output("trk", {9'd0, model.logic_core.trk});
+    check_output("dp", {1'b0, model.logic_core.dp});
+    check_output("dn", {1'b0, model.logic_core.dn});
+    check_output("ens", {9'd0, model.logic_core.ens});
+    check_output("long_settle", {9'd0, model.logic_core.long_settle});
+    check_output("dout", model.logic_core.dout);
+    check_output("valid", {9'd0, model.logic_core.valid});
+    check_output("sath", {9'd0, model.logic_core.sath});
+    check_output("satl", {9'd0, model.logic_core.satl});
+    check_output("pred", {9'd0, model.logic_core.pred});
+    check_output("forced", {9'd0, model.logic_core.forced});
   endtask
 
   always @(outputs) if (watching) check_outputs();
