@@ -41,6 +41,161 @@ Logic in the simulator
   transition through another state code could end a conversion early. fin is now a register set on the RDY
   edge that updates DOUT, and conv's clear holds until conv itself has fallen and reset it.
 
+Logic testbench
+---------------
+
+``tests/logic/logic_bench.sv`` runs ``rtl/sar_logic.sv`` inside ``sar_model`` with the ideal parameter set
+(``tests/cases/model_ideal.txt``) in Icarus, so that every code, flag and decision count is known exactly. Each
+DC input sits at the centre of its held code, which for held code c is a differential input of
+(c + 0.5 - 512) / 480 V around 0.5 V. Inputs of 0 to 1.0 V reach only the held codes 32 to 991, and the bench
+uses no code outside that range.
+
+The bench carries its own reference predictor, written from the plan's rules in codes and comparisons rather
+than from the logic's registers. Every decision of the ideal model is taken as "held code at or above a trial
+level", which gives the code, the flags and the decision count of each conversion. The amplitude, slope,
+saturation count and forced count are then updated as the plan describes. For every sample the bench checks
+that:
+
+* VALID rises once in the period of a finished conversion, never in that of an abandoned or skipped one, and
+  is low 1 ns after each CLKS edge;
+* the held code lies within 0.01 LSB of the intended centre, and DOUT is its ideal quantisation;
+* PRED, SATH, SATL and FORCED equal the reference;
+* the RDY rises of the conversion, counted by the bench and by the model's ``decisions``, equal the
+  reference's decisions plus one;
+* DOUT and the flags change only together with a rising VALID, apart from reset;
+* the model's ``below_ground`` count stays at zero;
+* the logic's own ``amplitude``, ``slope``, ``sat_count`` and ``forced_count`` do not move over a stretch of
+  TM=10.
+
+The last check is the only one that reads registers inside ``sar_logic``. It is needed because TM=00 re-seeds
+on its return from TM=10, so the freeze cannot be seen at the pins. The bench prints ``failures = N`` with N
+counting every failed check, and it stops with a non-zero exit when it cannot finish (a compile error, a
+missing parameter file, more than 64 RDY rises in one period, or a run that ends before its last sample).
+
+The reference expects the decision counts below. Every finished conversion takes one more RDY rise after
+its last decision, with the drivers back at VREF, and DOUT, VALID and the predictor update on that edge.
+
+====================================================== =========
+conversion                                             decisions
+====================================================== =========
+TM=01, TM=11, seeding and forced conversions           10
+prediction with k = 0                                  6
+prediction with one, two and three confirmations       7, 8, 9
+free decision or a confirmation against k              10
+LSB search saturated                                   the above + 10
+TM=10                                                  7
+====================================================== =========
+
+Two points of the plan are read as follows:
+
+* TM=10 takes the free first decision before its preset, as every other conversion does, and ignores it.
+  The plan says only that TM=10 presets at once and runs the 6-bit search, so the count of 7 is our reading.
+* Both roundings, of amplitude plus slope and of (p - 512) / 32, go half up. Rounding half down would leave
+  p = 528 15 codes from the edge of its window, against the 16 that the plan states.
+
+The sequence runs in groups, each of which prints its failed checks:
+
+============ ======= ===================================================================================
+group        samples content
+============ ======= ===================================================================================
+conventional 34      TM=01 and TM=11 at 17 codes from 32 to 991, with ALPHA and MSB_IN moving
+window test  133     TM=10 in each of the 16 windows: both edge codes, one code either side of each edge,
+                     the centre, and 48 codes outside
+window edges 240     DC on every edge code 480 + 32k and 543 + 32k from 32 to 991, entered from TM=01
+ties         90      DC on every prediction halfway between two windows (16 + 32j)
+alpha        240     ramps of +7 and -11 codes a sample and a flat part, at every ALPHA
+far windows  248     DC at abs(k) = 2, 9, 10, 11, 13, 14 and 15 on both sides, then steps that fail the
+                     free decision, fail the second or third confirmation, or pass them all and saturate
+saturation   133     quarter-scale steps with the fallback and re-seed, single saturations, a ramp through
+                     the forced conversions, both ends of the range and steep ramps that clamp p and k
+mode changes 78      TM=01 in a ramp, TM=10 with a saturation pending, TM=11 and TM=10 in a forced
+                     episode, ALPHA changed in a ramp, and TM, ALPHA, MSB_IN and the input moved during
+                     conversions
+late edge    53      CLKS edges after 1 to 12 decisions of predictive, saturated, forced, conventional,
+                     window-test and seeding conversions, and between the last decision and the RDY
+                     edge that ends the conversion
+reset        33      RST_N asserted after 3, 6 and 9 decisions
+record       402     ECG-like wander with beats and jumps from a fixed-seed generator, ALPHA stepped
+============ ======= ===================================================================================
+
+The bench also counts each kind of conversion and event that these groups are meant to reach (for example
+a third confirmation missed, a slope at its limit, or a window clamped to k = 15), and a kind with no sample
+counts as a failure.
+
+The reset test, ``tests/logic/logic_reset.sv``, starts ``sar_logic`` with no initial values and asserts RST_N
+at 50 ns for 250 ns. All 36 output bits of ``sar_logic`` (TRK, DP, DN, ENS, LONG_SETTLE, DOUT, VALID and the
+four flags) are checked for X or Z at the first instant of reset and at every change after it. Eleven
+conversions follow in TM=00, TM=10 and TM=01, with a second reset in the middle of a conversion, and the test
+stops with a non-zero exit unless VALID rose eleven times. It prints ``unknown_outputs = N``.
+
+Results
+~~~~~~~
+
+Both benches were run with ``signoff sim signoff/adc.toml BENCH --corner tt`` on commit 923f817, in Icarus
+13.0 around the ideal model. The CPU time is that of ``make logic-bench`` and ``make logic-reset``, compile
+included. Icarus 12.0 gave the same figures.
+
+=========== ===================== ================================= ============= ========
+bench       figure                run                               simulated     CPU (s)
+=========== ===================== ================================= ============= ========
+logic_bench failures = 0          1684 samples                      1.69 ms       0.96
+logic_reset unknown_outputs = 0   169 output checks, 11 conversions 13 us         0.05
+=========== ===================== ================================= ============= ========
+
+Each of the following slips, made in a scratch copy of the logic of that commit, made the bench fail:
+
+====================================================== =============
+slip                                                   failed checks
+====================================================== =============
+k = +-14 given two confirmations in place of three     98
+k = +-9 given two confirmations in place of one        197
+preset mask one bit short after the confirmations      929
+window index rounded down                              1044
+window index rounded half down                         35
+prediction truncated in place of rounded               4
+three forced conversions in place of four              92
+SATH and SATL swapped in TM=10                         182
+SATH and SATL swapped after a reconversion             136
+no slope re-seed after the fallback                    180
+no re-seed on entry to TM=00                           1141
+amplitude and last code updated in TM=10               1
+free decision against k not counted as a saturation    103
+late CLKS edge starts a new conversion                 26
+MSB_IN not registered                                  404
+====================================================== =============
+
+The update in TM=10 is caught by the register check alone. The truncated prediction failed only four checks
+(far windows and saturation), because the prediction shows at the pins only where it moves k across a window
+boundary.
+
+In the same way, the reset test read 12, 12, 1 and 2 unknown outputs with the reset of DOUT, PRED, the VALID
+toggle's copy and LONG_SETTLE removed. With the reset of fin removed it stopped with a non-zero exit, since
+only one conversion finished.
+
+The planted fault ``tests/faults/logic_preset_mask.patch`` is the preset mask slip of that table. On a patched
+copy of commit 923f817, ``signoff sim signoff/adc.toml logic_bench --corner tt`` read ``failures = 929``.
+
+Failures met
+~~~~~~~~~~~~
+
+* **Reset never reached the logic.** RST_N was declared with the value 0, which gives no edge at time zero,
+  so the asynchronous resets never acted and every output stayed unknown. The bench now starts RST_N unknown
+  and drives it low at 1 ns.
+* **A late edge came one decision late.** The task that places the early CLKS edge waited on the RDY edge
+  and read its counter before the counter had moved. A cut after nine decisions of a conventional conversion
+  therefore fell after the tenth, and the code came out. The task now waits on the count itself.
+* **Top plates below ground at the first decision.** Held codes below 32 and above 991 need an input below
+  0 V or above 1.0 V, and with them the model reported a plate at -33 mV before any capacitor had moved. The
+  bench keeps to held codes 32 to 991, and ``set_pins`` stops the run on any code outside.
+* **A stalled run passed.** With a wrong window rounding in a scratch copy, a late-edge task waited for RDY
+  edges that never came, the simulation ran out of events, and vvp exited with status 0 and no figure. The
+  wait now also ends when tracking resumes, and a final block fails the run unless the last sample was
+  reached.
+* **A below-ground failure gives no figure.** The model raises ``$error`` when a plate first goes below
+  ground, and signoff reads the printed ``ERROR`` as a failed run. A fault with three confirmations cut to
+  two at k = 14 took a plate to -9 mV on a step from 960 to 790, and the row then read "not measured" in
+  place of a count. The row still fails, but the planted fault was chosen so that no plate goes below ground.
+
 Clock generator
 ---------------
 
