@@ -442,10 +442,13 @@ module logic_bench;
   // The next CLKS edge comes after the given number of RDY rises, at the latest between the last decision and
   // the RDY edge that ends the conversion. No code is expected for it nor for the sample at that edge, and the
   // reference keeps its state.
+  localparam int AFTER_LAST = -1;
+
   task automatic cut_sample(input int mode, input int gain, input int msb, input int code, input int after);
     set_pins(mode, gain, msb, code);
     #(SETUP_NS);
     start_conversion(mode, msb);
+    if (after == AFTER_LAST) after = exp_decisions;
     if (after > exp_decisions)
       $fatal(1, "cut after %0d RDY rises does not fall inside a %0d-decision conversion", after, exp_decisions);
     exp_open = 1'b0;
@@ -725,7 +728,9 @@ module logic_bench;
     cut_sample(0, 2, 0, 672, 5);
     repeat (5) predictive(2, 672);
 
-    // first and last decision of a conventional, a window-test and a seeding conversion
+    // early and late cuts of a conventional, a window-test and a seeding conversion
+    cut_sample(1, 2, 0, 332, 0);
+    sample(1, 2, 0, 333);
     cut_sample(1, 2, 0, 333, 1);
     sample(1, 2, 0, 334);
     cut_sample(1, 2, 0, 335, 9);
@@ -737,15 +742,19 @@ module logic_bench;
     repeat (3) predictive(2, 500);
 
     // after the last decision, before the RDY edge that ends the conversion
-    cut_sample(0, 2, 0, 502, 6);
+    cut_sample(0, 2, 0, 502, AFTER_LAST);
     predictive(2, 502);
     settle_at(2, 700, 2);
-    cut_sample(0, 2, 0, 705, 7);
+    cut_sample(0, 2, 0, 705, AFTER_LAST);
     predictive(2, 705);
-    cut_sample(1, 2, 0, 705, 10);
+    cut_sample(1, 2, 0, 705, AFTER_LAST);
     sample(2, 2, 11, 705);
-    cut_sample(2, 2, 11, 706, 7);
+    cut_sample(2, 2, 11, 706, AFTER_LAST);
     sample(2, 2, 11, 707);
+    settle_at(2, 600, 3);
+    predictive(2, 660);
+    cut_sample(0, 2, 0, 720, AFTER_LAST);
+    repeat (4) predictive(2, 720);
     end_group();
   endtask
 
