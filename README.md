@@ -87,6 +87,11 @@ is edited. `make clkgen-sweep` runs the clock generator under the whole-circuit 
 three corners (outside CI, about 20 CPU-minutes) and writes
 `build/signoff/clkgen_sweep/summary.txt`; it fails if any run stops.
 
+`make logic-bench` runs the self-checking bench of the SAR and predictor logic around the ideal model in Icarus
+and prints `failures = N`. `make logic-reset` starts the logic from unknown state, resets it and prints
+`unknown_outputs = N`. Both finish within about a second of CPU time and are the command benches `logic_bench` and
+`logic_reset` of `signoff/adc.toml`.
+
 ## Pins
 
 | pin | direction | function |
@@ -116,6 +121,7 @@ three corners (outside CI, about 20 CPU-minutes) and writes
 | `rtl/` | SAR and predictor logic, and the d_cosim wrapper |
 | `benches/` | ngspice decks |
 | `measure/` | Python measurements called after the decks, with their tests in `tests/` |
+| `tests/logic/` | the logic testbench and the reset test |
 | `scripts/` | generators of regular schematics and of the bench stimuli, and the clock generator's supply sweep |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes and datasheet |
