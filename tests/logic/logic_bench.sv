@@ -713,8 +713,8 @@ module logic_bench;
     begin_group("late edge");
     // predictive conversion cut after three decisions, then the skipped sample
     settle_at(2, 600, 3);
-    cut_sample(0, 2, 0, 640, 3);
-    repeat (3) predictive(2, 640);
+    cut_sample(0, 2, 0, 620, 3);
+    repeat (3) predictive(2, 620);
 
     // reconversion cut, with a saturation pending that the cut one must not add to
     settle_at(2, 600, 3);
@@ -755,6 +755,11 @@ module logic_bench;
     predictive(2, 660);
     cut_sample(0, 2, 0, 720, AFTER_LAST);
     repeat (4) predictive(2, 720);
+
+    // the longest conversion, three confirmations, the LSB search low and the reconversion
+    settle_at(2, 960, 3);
+    cut_sample(0, 2, 0, 910, AFTER_LAST);
+    repeat (3) predictive(2, 910);
     end_group();
   endtask
 
