@@ -111,9 +111,9 @@ saturation   133     quarter-scale steps with the fallback and re-seed, single s
 mode changes 78      TM=01 in a ramp, TM=10 with a saturation pending, TM=11 and TM=10 in a forced
                      episode, ALPHA changed in a ramp, and TM, ALPHA, MSB_IN and the input moved during
                      conversions
-late edge    65      CLKS edges after 0 to 12 decisions of predictive, saturated, forced, conventional,
+late edge    73      CLKS edges after 0 to 12 decisions of predictive, saturated, forced, conventional,
                      window-test and seeding conversions, and between the last decision and the RDY
-                     edge that ends the conversion
+                     edge that ends the conversion, the longest one (19 decisions) among them
 reset        33      RST_N asserted after 3, 6 and 9 decisions
 record       402     ECG-like wander with beats and jumps from a fixed-seed generator, ALPHA stepped
 ============ ======= ===================================================================================
@@ -131,15 +131,15 @@ stops with a non-zero exit unless VALID rose eleven times. It prints ``unknown_o
 Results
 ~~~~~~~
 
-Both benches were run with ``signoff sim signoff/adc.toml BENCH --corner tt`` on commit 4932c50, in Icarus
+Both benches were run with ``signoff sim signoff/adc.toml BENCH --corner tt`` on commit c21ba86, in Icarus
 13.0 around the ideal model. The CPU time is that of ``make logic-bench`` and ``make logic-reset``, compile
 included. Icarus 12.0 gave the same figures.
 
 =========== ===================== ================================= ============= ========
 bench       figure                run                               simulated     CPU (s)
 =========== ===================== ================================= ============= ========
-logic_bench failures = 0          1696 samples                      1.70 ms       0.99
-logic_reset unknown_outputs = 0   169 output checks, 11 conversions 13 us         0.05
+logic_bench failures = 0          1704 samples                      1.71 ms       1.06
+logic_reset unknown_outputs = 0   169 output checks, 11 conversions 13 us         0.04
 =========== ===================== ================================= ============= ========
 
 Each of the following slips, made in a scratch copy of the logic of that commit, made the bench fail:
@@ -147,20 +147,20 @@ Each of the following slips, made in a scratch copy of the logic of that commit,
 ====================================================== =============
 slip                                                   failed checks
 ====================================================== =============
-k = +-14 given two confirmations in place of three     98
+k = +-14 given two confirmations in place of three     108
 k = +-9 given two confirmations in place of one        197
-preset mask one bit short after the confirmations      929
-window index rounded down                              1049
+preset mask one bit short after the confirmations      952
+window index rounded down                              1060
 window index rounded half down                         35
 prediction truncated in place of rounded               4
 three forced conversions in place of four              92
 SATH and SATL swapped in TM=10                         182
 SATH and SATL swapped after a reconversion             140
 no slope re-seed after the fallback                    180
-no re-seed on entry to TM=00                           1138
+no re-seed on entry to TM=00                           1164
 amplitude and last code updated in TM=10               1
 free decision against k not counted as a saturation    103
-late CLKS edge starts a new conversion                 32
+late CLKS edge starts a new conversion                 33
 MSB_IN not registered                                  404
 ====================================================== =============
 
@@ -173,7 +173,7 @@ toggle's copy and LONG_SETTLE removed. With the reset of fin removed it stopped 
 only one conversion finished.
 
 The planted fault ``tests/faults/logic_preset_mask.patch`` is the preset mask slip of that table. On a patched
-copy of commit 4932c50, ``signoff sim signoff/adc.toml logic_bench --corner tt`` read ``failures = 929``.
+copy of commit c21ba86, ``signoff sim signoff/adc.toml logic_bench --corner tt`` read ``failures = 952``.
 
 Failures met
 ~~~~~~~~~~~~

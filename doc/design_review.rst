@@ -261,7 +261,8 @@ first logic in Icarus (design notes, logic in the simulator).
      - None in the logic. The conversion also ended only on that RDY edge before (TRK rose there), so the
        conversion time is unchanged; such a CLKS edge abandons the conversion under the rule for late
        conversions.
-     - logic bench (a CLKS edge before the end); the conversion-time budget at ss_cold
+     - ``logic_bench`` (late edge group, the same conversion cut after its last decision); the
+       conversion-time budget at ss_cold
    * - Paths from the RDY edge to the driver pins have no slack unless the pins carry an output delay.
      - minor
      - The flow's constraints bound RDY to every driver and LONG_SETTLE pin by the shortest settle delay at
@@ -280,4 +281,4 @@ first logic in Icarus (design notes, logic in the simulator).
        4,000 random conversions with no unknown output after reset.
      - none
      - none needed
-     - logic bench and reset test
+     - ``logic_bench`` and ``logic_reset``
