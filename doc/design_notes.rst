@@ -124,7 +124,7 @@ counts as a failure.
 
 The reset test, ``tests/logic/logic_reset.sv``, starts ``sar_logic`` with no initial values and asserts RST_N
 at 50 ns for 250 ns. All 36 output bits of ``sar_logic`` (TRK, DP, DN, ENS, LONG_SETTLE, DOUT, VALID and the
-four flags) are checked for X or Z at the first instant of reset and at every change after it. Eleven
+four flags) are checked for X or Z 1 ns after RST_N falls and at every change after that. Eleven
 conversions follow in TM=00, TM=10 and TM=01, with a second reset in the middle of a conversion, and the test
 stops with a non-zero exit unless VALID rose eleven times. It prints ``unknown_outputs = N``.
 
