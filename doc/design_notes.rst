@@ -14,8 +14,9 @@ Logic in the simulator
   ``sar_cosim.sv`` gave ``.so``. A two-line ``.v`` stub in the build folder includes the sources.
 * **Prediction was off for codes above about 816.** With prediction allowed only for abs(k) <= 9, a baseline at
   code 850 was converted conventionally for ever. The logic now confirms a far window with one, two or three
-  ordinary decisions before presetting the rest of the MSBs at once; an Icarus run with baselines at 850, 150
-  and 980 shows 8, 7 and 9 decisions a sample after the first.
+  ordinary decisions before presetting the rest of the MSBs at once. An early Icarus run read 7 decisions a
+  sample for a baseline at code 150, where the rules give 8 (window -11, two confirmations); the logic
+  testbench now checks the decision count of every sample against its reference predictor.
 
 * **The decision raced its own clock.** RDY is made from the comparator edge that also sets cmp, so it
   reaches the registers only a ready-detect delay and the RDY tree later. The first logic took the next
