@@ -13,7 +13,7 @@ JOBS ?= $(shell nproc)
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists cosim stimuli layout kit-rules flow clkgen-schematic clkgen-sweep record mismatch crossings test clean
+.PHONY: all netlists cosim stimuli layout kit-rules flow clkgen-schematic clkgen-sweep record mismatch crossings model-smoke logic-bench logic-reset test clean
 
 all: netlists cosim stimuli layout
 
@@ -76,6 +76,29 @@ kit-rules: build/layout/sar_dac.gds
 
 doc/sar_dac.png: build/layout/sar_dac.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
+# MODEL
+MODEL_SOURCES := rtl/sar_logic.sv rtl/sar_model.sv
+
+build/model/smoke.vvp: $(MODEL_SOURCES) tests/model_smoke_tb.sv
+	mkdir -p build/model
+	iverilog -g2012 -o $@ $^
+
+model-smoke: build/model/smoke.vvp
+	vvp -n $< +model_params=tests/cases/model_ideal.txt | tee build/model/smoke.log
+	grep -q '^PASS' build/model/smoke.log
+
+# LOGIC BENCHES
+# Both compile on every run, so that a patched copy of the logic is never judged on a stale build.
+logic-bench:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/logic_bench.vvp $(MODEL_SOURCES) tests/logic/logic_bench.sv
+	vvp -n build/logic/logic_bench.vvp +model_params=tests/cases/model_ideal.txt
+
+logic-reset:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/logic_reset.vvp $(MODEL_SOURCES) tests/logic/logic_reset.sv
+	vvp -n build/logic/logic_reset.vvp +model_params=tests/cases/model_ideal.txt
 
 # LOGIC FLOW
 # the stock OpenROAD flow of sar_logic, then its timing at the slow and fast corners

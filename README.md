@@ -61,10 +61,9 @@ reads 0.25, 0.23 and 0.28 LSB at tt, ss_cold and ff_hot (at most 3 LSB), the LSB
 and -0.30 % (within 1.5 %), the top-plate parasitic share 2.65, 2.45 and 2.91 % (at most 4 %), and the sine
 error rebuilt from its bit and preset steps under mismatch (project row `array_sine_error`, ten seeds a
 corner) at most 0.202, 0.202 and 0.218 LSB rms (at most 0.23); DRC and LVS pass and the planted layout fault
-is caught. The rows of the model and of the logic bench and reset test have no bench yet; they
-stand in `signoff/pending` with the parts still to be built, as does the simulation cost of the sign-off.
-The logic flow's rows are judged by the `logic_flow` bench (`make flow`), which has not been part of a CI run
-yet; its figures are in `doc/design_notes.rst`.
+is caught. The rows of the model have no bench yet; they stand in `signoff/pending` with the parts still to
+be built, as does the simulation cost of the sign-off. The logic flow's rows are judged by the `logic_flow`
+bench, which has not been part of a CI run yet; its figures are in `doc/design_notes.rst`.
 
 ## Getting started
 
@@ -88,6 +87,14 @@ the bench stimuli from `tests/cases/`.
 is edited. `make clkgen-sweep` runs the clock generator under the whole-circuit options at 80 supplies over the
 three corners (outside CI, about 20 CPU-minutes) and writes
 `build/signoff/clkgen_sweep/summary.txt`; it fails if any run stops.
+
+`make logic-bench` runs the self-checking bench of the SAR and predictor logic around the ideal model in Icarus
+and prints `failures = N`. `make logic-reset` starts the logic from unknown state, resets it and prints
+`unknown_outputs = N`. Both finish within about a second of CPU time and are the command benches `logic_bench` and
+`logic_reset` of `signoff/adc.toml`.
+
+`make flow` runs the stock OpenROAD flow of the logic under `build/flow`, times the routed design at the slow
+and fast corners and prints the figures of the `logic_flow` bench. It takes about six minutes on two threads.
 
 ## Pins
 
@@ -118,6 +125,7 @@ three corners (outside CI, about 20 CPU-minutes) and writes
 | `rtl/` | SAR and predictor logic, and the d_cosim wrapper |
 | `benches/` | ngspice decks |
 | `measure/` | Python measurements called after the decks, with their tests in `tests/` |
+| `tests/logic/` | the logic testbench and the reset test |
 | `scripts/` | generators of regular schematics and of the bench stimuli, and the clock generator's supply sweep |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes and datasheet |
