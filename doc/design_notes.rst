@@ -300,13 +300,13 @@ Failures met while building the flow:
   3aec624), cmp ran through the predictor update to slope[8] on the same edge, -7.153 ns at slow. This is the
   race that the decision capture removes (see Logic in the simulator).
 * **The decision capture still missed it by 1.0 ns.** After the merge of the decision capture (commit
-  fd09132) the slow corner read -0.997 ns from cmp to result[8]. Synthesis folds the cmp multiplexer into the
-  register enables and the logic after it, so cmp passes six gates and its own buffers to 61 registers, while
-  RDY reaches them through three levels of clock buffers in 0.60 ns with a lead of only 0.10 ns. A single
-  multiplexer behind a two-level buffer tree would still need about 0.7 ns. Three delay cells between the
-  RDY pin and the clock tree (``flow/sar_logic/pre_cts.tcl``) delay the capture by 1.76 ns at slow, which
-  stays inside the 2.41 ns window in which cmp is valid. Two cells gave -0.03 ns before repair in a trial
-  session, so a third was added for margin.
+  fd09132) the slow corner read -0.997 ns from cmp to result[8], and 61 registers missed. Synthesis folds
+  the cmp multiplexer into the register enables and the logic after it, so cmp passes its own buffers and
+  six gates, while RDY reaches the registers through three levels of clock buffers in 0.60 ns with a lead of
+  only 0.10 ns. Had the multiplexer fed result[8] directly, the same path would still have read -0.13 ns.
+  Three delay cells between the RDY pin and the clock tree (``flow/sar_logic/pre_cts.tcl``) delay the
+  capture by 1.76 ns at slow, which stays inside the 2.41 ns window in which cmp is valid. Two cells gave
+  -0.03 ns before repair in a trial session without wire loads, so a third was added for margin.
 * **insert_buffer crashed openroad.** Without -buffer_name, insert_buffer stopped openroad with signal 11,
   and a second insertion behind a dont_touch instance failed with RSZ-3003. The hook names the cells and
   marks them dont_touch once all three are in.
