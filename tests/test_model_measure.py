@@ -1,0 +1,216 @@
+import numpy as np
+import pytest
+
+from measure.dac_transfer import BITS, FIRST, ON, PERIOD
+from measure.model_agree import agreement, record_inputs
+from measure.model_dac import dac_figures, ktc_mv, sampled_capacitance, weights
+from measure.model_ecg import ecg_codes, hit_rate, pacing
+from measure.model_sndr import read_codes, sndr_db, sndr_figures
+from measure.waveform import MeasureError
+
+VREF = 1.0
+STEP = 0.1e-9
+
+
+# ARRAY RUN
+def dac_run(weight_p, weight_n, capacitance=600e-15, swapped=False):
+    """Plates of the model_dac bench for given weights, and the input currents of the sampling step."""
+    time = np.arange(0, FIRST + PERIOD * 18 + 10e-9, STEP)
+    topp = np.full(time.shape, 0.95)
+    topn = np.full(time.shape, 0.95)
+    for index, (side, bit) in enumerate((side, bit) for side in "pn" for bit in BITS):
+        start = FIRST + PERIOD * index
+        on = (time > start) & (time < start + ON)
+        weight = (weight_p if side == "p" else weight_n)[bit]
+        lowered = topp if (side == "p") != swapped else topn
+        lowered[on] -= weight * VREF
+    # a smooth pulse that carries exactly the charge of a 10 mV step
+    after = np.clip(time - 20e-9, 0, None)
+    current = -capacitance * 0.01 * (np.exp(-after / 3e-9) - np.exp(-after / 0.5e-9)) / 2.5e-9
+    return {"time": time, "v(topp)": topp, "v(topn)": topn, "v(vref)": np.full(time.shape, VREF),
+            "i(vinp)": current, "i(vinn)": 1.1 * current}
+
+
+IDEAL = {bit: 2 ** bit / 544 for bit in range(9)}
+HEAVY_N = {bit: 1.01 * 2 ** bit / 544 for bit in range(9)}
+
+
+def test_weights_of_each_side():
+    figures = weights(dac_run(IDEAL, HEAVY_N), VREF)
+    assert figures["weight_p8"] == pytest.approx(256 / 544, rel=1e-6)
+    assert figures["weight_p0"] == pytest.approx(1 / 544, rel=1e-6)
+    assert figures["weight_n5"] == pytest.approx(1.01 * 32 / 544, rel=1e-6)
+
+
+def test_weights_in_both_orders():
+    figures = weights(dac_run(HEAVY_N, IDEAL), VREF)
+    assert figures["weight_p3"] == pytest.approx(1.01 * 8 / 544, rel=1e-6)
+    assert figures["weight_n3"] == pytest.approx(8 / 544, rel=1e-6)
+
+
+def test_weight_on_the_wrong_plate_fails():
+    with pytest.raises(MeasureError):
+        weights(dac_run(IDEAL, IDEAL, swapped=True), VREF)
+
+
+def test_sampled_capacitance_from_the_charge():
+    table = dac_run(IDEAL, IDEAL, capacitance=600e-15)
+    assert sampled_capacitance(table, "vinp") == pytest.approx(600e-15, rel=0.01)
+    assert sampled_capacitance(table, "vinn") == pytest.approx(660e-15, rel=0.01)
+
+
+def test_ktc_takes_the_smaller_plate():
+    figures = dac_figures(dac_run(IDEAL, IDEAL, capacitance=1e-12), VREF, 26.85)
+    assert figures["ktc_mv"] == pytest.approx(0.06436, rel=1e-3)
+
+
+def test_ktc_known_answer():
+    assert ktc_mv(1e-12, 26.85) == pytest.approx(0.06436, rel=1e-3)
+    assert ktc_mv(0.25e-12, 26.85) == pytest.approx(2 * 0.06436, rel=1e-3)
+
+
+def test_current_of_the_wrong_sign_fails():
+    table = dac_run(IDEAL, IDEAL)
+    table["i(vinp)"] = -table["i(vinp)"]
+    with pytest.raises(MeasureError):
+        sampled_capacitance(table, "vinp")
+
+
+def test_missing_plate_fails():
+    table = dac_run(IDEAL, IDEAL)
+    del table["v(topn)"]
+    with pytest.raises(MeasureError):
+        weights(table, VREF)
+
+
+# SNDR
+def sine(amplitude=400.0, cycles=13, count=4096):
+    return 512 + amplitude * np.sin(2 * np.pi * cycles * np.arange(count) / count)
+
+
+def test_sndr_of_a_known_harmonic():
+    codes = sine() + 4.0 * np.sin(2 * np.pi * 39 * np.arange(4096) / 4096)
+    assert sndr_db(codes, 13) == pytest.approx(40.0, abs=1e-6)
+
+
+def test_sndr_of_white_noise():
+    noise = np.random.default_rng(5).normal(0, 1.0, 4096)
+    assert sndr_db(sine() + noise, 13) == pytest.approx(10 * np.log10(400 ** 2 / 2), abs=0.3)
+    assert sndr_db(sine(200.0) + noise, 13) == pytest.approx(10 * np.log10(200 ** 2 / 2), abs=0.3)
+
+
+def test_sndr_reads_the_right_bin():
+    codes = sine(cycles=13) + 4.0 * np.sin(2 * np.pi * 17 * np.arange(4096) / 4096)
+    assert sndr_db(codes, 13) == pytest.approx(40.0, abs=1e-6)
+    assert sndr_db(codes, 17) == pytest.approx(-40.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("codes, cycles", [(sine(count=4000), 13), (sine(cycles=16), 16), (sine(), 0)])
+def test_sndr_rejects_a_record_that_is_not_coherent(codes, cycles):
+    with pytest.raises(MeasureError):
+        sndr_db(codes, cycles)
+
+
+def test_sndr_rejects_a_lost_code():
+    codes = sine()
+    codes[100] = np.nan
+    with pytest.raises(MeasureError):
+        sndr_db(codes, 13)
+
+
+def codes_file(path, codes, valid=None):
+    valid = np.ones(len(codes), dtype=int) if valid is None else valid
+    rows = [f"{index} {int(code)} {flag} 1 0 0 0 7 {code:.3f}" for index, (code, flag) in
+            enumerate(zip(codes, valid))]
+    path.write_text("sample code valid pred forced sath satl decisions held_code\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def test_sndr_figures_leave_out_the_start(tmp_path):
+    codes = np.concatenate([np.full(16, 1023), np.round(sine())])
+    figures = sndr_figures(read_codes(codes_file(tmp_path / "codes.txt", codes)))
+    assert figures["sndr_db"] > 55
+
+
+def test_sndr_figures_reject_a_missing_code(tmp_path):
+    codes = np.concatenate([np.full(16, 512), np.round(sine())])
+    valid = np.ones(len(codes), dtype=int)
+    valid[2000] = 0
+    with pytest.raises(MeasureError):
+        sndr_figures(read_codes(codes_file(tmp_path / "codes.txt", codes, valid)))
+
+
+def test_codes_file_missing_or_garbled(tmp_path):
+    with pytest.raises(MeasureError):
+        read_codes(tmp_path / "absent.txt")
+    (tmp_path / "bad.txt").write_text("sample code valid\n0 12 x\n")
+    with pytest.raises(MeasureError):
+        read_codes(tmp_path / "bad.txt")
+    (tmp_path / "order.txt").write_text("sample code\n1 12\n0 13\n")
+    with pytest.raises(MeasureError):
+        read_codes(tmp_path / "order.txt")
+
+
+# AGREEMENT
+def test_agreement_removes_offset_and_gain():
+    inputs = np.arange(8, dtype=float) * 10
+    transistor = 3 + 0.95 * inputs
+    assert agreement(inputs, transistor, inputs) == pytest.approx(0, abs=1e-9)
+
+
+def test_agreement_known_difference():
+    # the difference (1, -1, -1, 1) is orthogonal to the fitted line, so it survives the fit whole
+    inputs = np.arange(4, dtype=float)
+    model = inputs + np.array([1.0, -1.0, -1.0, 1.0])
+    assert agreement(inputs, inputs, model) == pytest.approx(1.0)
+    assert agreement(inputs, model, inputs) == pytest.approx(1.0)
+    assert agreement(inputs, inputs, inputs + 2 * (model - inputs)) == pytest.approx(2.0)
+
+
+def test_agreement_needs_every_code():
+    with pytest.raises(MeasureError):
+        agreement(np.arange(4.0), np.arange(4.0), np.arange(3.0))
+
+
+def test_record_inputs_follow_the_stimulus():
+    plates = record_inputs([768, 256], 1.0)
+    assert plates[0] == pytest.approx([0.75, 0.25])
+    assert plates[1] == pytest.approx([0.25, 0.75])
+
+
+# ECG
+def ecg_table(pred, forced, valid=None):
+    count = len(pred)
+    return {"code": np.full(count, 500.0), "valid": np.ones(count) if valid is None else np.asarray(valid),
+            "pred": np.asarray(pred, dtype=float), "forced": np.asarray(forced, dtype=float),
+            "decisions": np.full(count, 7.0)}
+
+
+def test_hit_rate_counts_predictions_only():
+    # the seed, then 9 conversions of which 2 are forced and 5 of the other 7 came from the window
+    pred = [0, 1, 1, 0, 0, 0, 1, 1, 0, 1]
+    forced = [0, 0, 0, 0, 1, 1, 0, 0, 0, 0]
+    rate, predictions = hit_rate(ecg_table(pred, forced))
+    assert predictions == 7
+    assert rate == pytest.approx(100 * 5 / 7)
+
+
+def test_hit_rate_fails_without_codes_or_predictions():
+    with pytest.raises(MeasureError):
+        hit_rate(ecg_table([0, 1, 1], [0, 0, 0], valid=[1, 0, 1]))
+    with pytest.raises(MeasureError):
+        hit_rate(ecg_table([0, 0, 0], [0, 1, 1]))
+
+
+def test_pacing_pulse_shape():
+    time = np.array([0.0, 0.99e-3, 1.005e-3, 1.02e-3, 1.2e-3, 1.505e-3, 1.52e-3])
+    pulse = pacing(time, [1.0e-3 + 0.04])
+    assert pulse == pytest.approx([0, 0, 125, 250, 250, 125, 0], abs=1e-6)
+
+
+def test_ecg_beats_fall_where_the_limit_cycle_puts_them():
+    codes, beats = ecg_codes(duration=0.8)
+    assert beats == 1
+    peak = np.argmax(codes) / 1e6
+    assert peak == pytest.approx(0.375, abs=2e-3)
+    assert codes[int(0.3352e6)] - codes[int(0.3348e6)] == pytest.approx(250, abs=5)
