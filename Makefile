@@ -13,7 +13,7 @@ JOBS ?= $(shell nproc)
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists cosim stimuli layout kit-rules clkgen-schematic clkgen-sweep record mismatch crossings model-smoke test clean
+.PHONY: all netlists cosim stimuli layout kit-rules clkgen-schematic clkgen-sweep record mismatch crossings model-smoke model-sndr test clean
 
 all: netlists cosim stimuli layout
 
@@ -87,6 +87,13 @@ build/model/smoke.vvp: $(MODEL_SOURCES) tests/model_smoke_tb.sv
 model-smoke: build/model/smoke.vvp
 	vvp -n $< +model_params=tests/cases/model_ideal.txt | tee build/model/smoke.log
 	grep -q '^PASS' build/model/smoke.log
+
+# the model's SNDR at the three corners over three seeds each, three ngspice runs at a time
+model-sndr: all
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim -j 3 --out build/signoff/model_sndr_$$corner signoff/adc.toml model_sndr --corner $$corner \
+	    --samples 3 || exit 1; \
+	done
 
 # MAIN JOB
 # the 24-sample record at tt, printed sample by sample

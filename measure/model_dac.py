@@ -10,6 +10,14 @@ INPUT_STEP = 0.01     # V, applied at 20 ns while the switches track
 CHARGE_FROM = 15e-9
 CHARGE_TO = 58e-9
 
+# HOLD STEP RUNS
+# Plate levels of the three runs of benches/model_hold.sp, P then N, and the model's names for each level.
+HOLD_LEVELS = ((0.05, 0.95), (0.25, 0.75), (0.5, 0.5))
+HOLD_NAMES = {0.05: "hold_step_v05_mv", 0.25: "hold_step_v25_mv", 0.5: "hold_step_v50_mv",
+              0.75: "hold_step_v75_mv", 0.95: "hold_step_v95_mv"}
+TRACKED = 59e-9       # just before the switches open
+HELD = 95e-9          # after ENS, before the first bit state
+
 
 def weights(table, vref):
     """Lowering of its own top plate against the other by each capacitor, in volts per volt of VREF.
@@ -43,12 +51,31 @@ def sampled_capacitance(table, source):
     return capacitance
 
 
+def hold_steps(tables, weight_p6, weight_n6, vref):
+    """Step of each plate as the switches open, beyond the lift of its weight-64 plate by ENS, in mV.
+
+    A level held by both plates gets the mean of the two.
+    """
+    if len(tables) != len(HOLD_LEVELS):
+        raise MeasureError(f"{len(tables)} hold runs, expected {len(HOLD_LEVELS)}")
+    steps = {}
+    for table, levels in zip(tables, HOLD_LEVELS):
+        for side, level, weight in (("p", levels[0], weight_p6), ("n", levels[1], weight_n6)):
+            tracked = sample(table, f"v(top{side})", TRACKED)
+            if abs(tracked - level) > 0.02:
+                raise MeasureError(f"plate {side} tracks {tracked:.4g} V, expected {level:g} V")
+            held = sample(table, f"v(top{side})", HELD)
+            steps.setdefault(level, []).append(1e3 * (held - tracked - weight * (vref - tracked)))
+    return {HOLD_NAMES[level]: float(np.mean(values)) for level, values in sorted(steps.items())}
+
+
 def ktc_mv(capacitance, temperature_c):
     return 1e3 * np.sqrt(BOLTZMANN * (temperature_c + 273.15) / capacitance)
 
 
-def dac_figures(table, vref, temperature_c):
+def dac_figures(table, vref, temperature_c, hold_tables):
     figures = weights(table, vref)
+    figures.update(hold_steps(hold_tables, figures["weight_p6"], figures["weight_n6"], vref))
     capacitances = [sampled_capacitance(table, source) for source in ("vinp", "vinn")]
     figures["sampled_p_ff"] = 1e15 * capacitances[0]
     figures["sampled_n_ff"] = 1e15 * capacitances[1]
@@ -59,7 +86,8 @@ def dac_figures(table, vref, temperature_c):
 
 def main():
     table = read_table(run_file("model_dac.txt"))
-    report(dac_figures(table, float(os.environ["SIGNOFF_VREF"]), float(os.environ["SIGNOFF_TEMP"])))
+    hold_tables = [read_table(run_file(f"hold_{run}.txt")) for run in range(1, len(HOLD_LEVELS) + 1)]
+    report(dac_figures(table, float(os.environ["SIGNOFF_VREF"]), float(os.environ["SIGNOFF_TEMP"]), hold_tables))
 
 
 if __name__ == "__main__":

@@ -48,7 +48,8 @@ module sar_model (
   localparam int OFFSET = VREF + 1;
   localparam int NOISE = OFFSET + 3;
   localparam int KTC = NOISE + 3;
-  localparam int T_FIRST = KTC + 1;
+  localparam int HOLD = KTC + 1;
+  localparam int T_FIRST = HOLD + 5;
   localparam int T_LEAD = T_FIRST + 1;
   localparam int T_HIGH = T_LEAD + 1;
   localparam int T_SHORT = T_HIGH + 1;
@@ -72,6 +73,11 @@ module sar_model (
     names[NOISE + 1] = "noise_cm25_mv";
     names[NOISE + 2] = "noise_cm50_mv";
     names[KTC] = "ktc_mv";
+    names[HOLD] = "hold_step_v05_mv";
+    names[HOLD + 1] = "hold_step_v25_mv";
+    names[HOLD + 2] = "hold_step_v50_mv";
+    names[HOLD + 3] = "hold_step_v75_mv";
+    names[HOLD + 4] = "hold_step_v95_mv";
     names[T_FIRST] = "first_delay_ns";
     names[T_LEAD] = "rdy_lead_ns";
     names[T_HIGH] = "rdy_high_ns";
@@ -193,10 +199,34 @@ module sar_model (
     top_n = plate(held_n, W_N, dn, ens);
   end
 
+  // The switches add a step that follows the input level, mostly their channel charge, between 0.05, 0.25, 0.5,
+  // 0.75 and 0.95 V, held constant outside.
+  function automatic real hold_level(input int index);
+    case (index)
+      0: return 0.05;
+      1: return 0.25;
+      2: return 0.5;
+      3: return 0.75;
+      default: return 0.95;
+    endcase
+  endfunction
+
+  function automatic real hold_step(input real level);
+    real low, high;
+    if (level <= hold_level(0)) return 1e-3 * value[HOLD];
+    for (int i = 0; i < 4; i++) begin
+      low = hold_level(i);
+      high = hold_level(i + 1);
+      if (level < high)
+        return 1e-3 * (value[HOLD + i] + (level - low) / (high - low) * (value[HOLD + i + 1] - value[HOLD + i]));
+    end
+    return 1e-3 * value[HOLD + 4];
+  endfunction
+
   task automatic sample();
     real scaled_p, scaled_n, weight_sum;
-    held_p = vinp;
-    held_n = vinn;
+    held_p = vinp + hold_step(vinp);
+    held_n = vinn + hold_step(vinn);
     if (noise_on) begin
       held_p = held_p + 1e-3 * value[KTC] * gauss();
       held_n = held_n + 1e-3 * value[KTC] * gauss();

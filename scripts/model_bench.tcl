@@ -80,9 +80,9 @@ proc ngspice {name} {
     if {[regexp -line {^.*([Tt]imestep too small|[Ss]imulation interrupted).*$} $text line]} {
         fail "$name.sp: [string trim $line]"
     }
+    # rusage counts from the start of the run, so the last figure is the whole
     foreach {_ seconds} [regexp -all -inline -line {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text] {
-        dict incr cpu $name 0
-        dict set cpu $name [expr {[dict get $cpu $name] + $seconds}]
+        dict set cpu $name $seconds
     }
     return [log_figures [list $log]]
 }
@@ -121,8 +121,11 @@ proc fit {} {
 
     write_deck benches/model_dac.sp model_dac
     ngspice model_dac
+    write_deck benches/model_hold.sp model_hold
+    ngspice model_hold
     set dac [python measure.model_dac]
-    set parameters [need $dac [concat $weights ktc_mv] "measure.model_dac"]
+    set holds {hold_step_v05_mv hold_step_v25_mv hold_step_v50_mv hold_step_v75_mv hold_step_v95_mv}
+    set parameters [need $dac [concat $weights ktc_mv $holds] "measure.model_dac"]
 
     write_deck benches/comp_offset.sp comp_offset
     set offsets [need [ngspice comp_offset] {offset_cm0_mv offset_cm25_mv offset_cm50_mv} comp_offset.sp]
@@ -207,7 +210,7 @@ proc print_cpu {} {
 # BENCHES
 set fitted [fit]
 dict for {name value} $fitted {
-    if {[regexp {^(offset_cm|noise_cm|ktc_|sampled_)} $name]} {
+    if {[regexp {^(offset_cm|noise_cm|ktc_|sampled_|hold_step)} $name]} {
         puts "$name = $value"
     }
 }

@@ -76,3 +76,24 @@ def test_missing_parameter_file_is_fatal(smoke, tmp_path):
 
 def test_icarus_is_installed():
     assert shutil.which("iverilog") and shutil.which("vvp")
+
+
+def test_hold_step_raises_the_code_with_its_slope(smoke, tmp_path):
+    path = edited(tmp_path)
+    text = path.read_text()
+    for name, step in (("v05", -10), ("v25", -5.5556), ("v50", 0), ("v75", 5.5556), ("v95", 10)):
+        text = text.replace(f"hold_step_{name}_mv 0", f"hold_step_{name}_mv {step}")
+    path.write_text(text)
+    result = run(smoke, path)
+    assert "FAIL tm=01 input 980: dout 990" in result.stdout
+    assert "FAIL tm=01 input 40: dout 30" in result.stdout
+
+
+def test_common_hold_step_leaves_the_codes(smoke, tmp_path):
+    path = edited(tmp_path)
+    text = path.read_text()
+    for name in ("v05", "v25", "v50", "v75", "v95"):
+        text = text.replace(f"hold_step_{name}_mv 0", f"hold_step_{name}_mv 5")
+    path.write_text(text)
+    result = run(smoke, path)
+    assert result.returncode == 0 and "PASS" in result.stdout

@@ -3,7 +3,7 @@ import pytest
 
 from measure.dac_transfer import BITS, FIRST, ON, PERIOD
 from measure.model_agree import agreement, record_inputs
-from measure.model_dac import dac_figures, ktc_mv, sampled_capacitance, weights
+from measure.model_dac import HOLD_LEVELS, dac_figures, hold_steps, ktc_mv, sampled_capacitance, weights
 from measure.model_ecg import ecg_codes, hit_rate, pacing
 from measure.model_sndr import read_codes, sndr_db, sndr_figures
 from measure.waveform import MeasureError
@@ -59,8 +59,43 @@ def test_sampled_capacitance_from_the_charge():
     assert sampled_capacitance(table, "vinn") == pytest.approx(660e-15, rel=0.01)
 
 
+def hold_run(level_p, level_n, step_p, step_n, weight=64 / 544):
+    """Plates that track their levels, then rise with ENS by the weight-64 lift plus a hold step."""
+    time = np.arange(0, 98e-9, STEP)
+    table = {"time": time, "v(vref)": np.full(time.shape, VREF)}
+    for side, level, step in (("p", level_p, step_p), ("n", level_n, step_n)):
+        held = level + weight * (VREF - level) + step
+        table[f"v(top{side})"] = np.where(time < 70e-9, level, held)
+    return table
+
+
+def hold_tables(step=lambda level: 0.01 * (level - 0.5)):
+    return [hold_run(p, n, step(p), step(n)) for p, n in HOLD_LEVELS]
+
+
+def test_hold_steps_follow_the_level():
+    steps = hold_steps(hold_tables(), 64 / 544, 64 / 544, VREF)
+    assert steps["hold_step_v05_mv"] == pytest.approx(-4.5, abs=1e-6)
+    assert steps["hold_step_v50_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert steps["hold_step_v95_mv"] == pytest.approx(4.5, abs=1e-6)
+
+
+def test_hold_steps_of_the_opposite_slope():
+    steps = hold_steps(hold_tables(lambda level: -0.01 * (level - 0.5)), 64 / 544, 64 / 544, VREF)
+    assert steps["hold_step_v25_mv"] == pytest.approx(2.5, abs=1e-6)
+    assert steps["hold_step_v75_mv"] == pytest.approx(-2.5, abs=1e-6)
+
+
+def test_hold_runs_out_of_order_fail():
+    tables = hold_tables()
+    with pytest.raises(MeasureError):
+        hold_steps(tables[::-1], 64 / 544, 64 / 544, VREF)
+    with pytest.raises(MeasureError):
+        hold_steps(tables[:2], 64 / 544, 64 / 544, VREF)
+
+
 def test_ktc_takes_the_smaller_plate():
-    figures = dac_figures(dac_run(IDEAL, IDEAL, capacitance=1e-12), VREF, 26.85)
+    figures = dac_figures(dac_run(IDEAL, IDEAL, capacitance=1e-12), VREF, 26.85, hold_tables())
     assert figures["ktc_mv"] == pytest.approx(0.06436, rel=1e-3)
 
 

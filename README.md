@@ -66,7 +66,7 @@ stand in `signoff/pending` with the parts still to be built, as does the simulat
 
 ## Getting started
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with XSPICE, xschem, Verilator, Magic, Netgen,
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with XSPICE, xschem, Verilator, Icarus Verilog, Magic, Netgen,
 Tcl, Python 3 with numpy, pytest and the klayout module (`$PYTHON_EXE`), and the `signoff` tool, which judges the configurations in `signoff/adc.toml` (the converter) and
 `signoff/dac.toml` (the drawn capacitor array) against the locked limits of the specification. Only a last line of `SIGNOFF PASS` from `signoff` means signed off;
 `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
@@ -113,9 +113,9 @@ three corners (outside CI, about 20 CPU-minutes) and writes
 |---|---|
 | `cells/` | xschem schematics and symbols of the analog cells |
 | `spice/sar_adc.spice` | the top level, hand-written |
-| `rtl/` | SAR and predictor logic, and the d_cosim wrapper |
-| `benches/` | ngspice decks |
+| `rtl/` | SAR and predictor logic, the d_cosim wrapper and the real-number model (`doc/model.rst`) |
+| `benches/` | ngspice decks, and the model's testbench |
 | `measure/` | Python measurements called after the decks, with their tests in `tests/` |
-| `scripts/` | generators of regular schematics and of the bench stimuli, and the clock generator's supply sweep |
+| `scripts/` | generators of regular schematics and of the bench stimuli, the clock generator's supply sweep and the model benches' driver |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes and datasheet |
