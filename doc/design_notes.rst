@@ -879,3 +879,54 @@ has not been run yet.
 On commit 304cb16 ``signoff run -j 2 signoff/dac.toml`` passes DRC (10 s in the kit's KLayout deck), LVS,
 extraction and the planted fault, which LVS catches on the unit areas of XCB4 and XCB3. Its spec group stays
 open on top_plate_share alone (5.22 % at ff_hot, extracted), and ``make kit-rules`` still reports no violation.
+
+Model
+-----
+
+The real-number model and its benches are described in ``doc/model.rst``. The entries below are the failures
+met while fitting it.
+
+* **The model's gain was 1.3 % low against the transistors.** The first ``model_agree`` run (tt, commit
+  af4e420, extracted sar_dac with the other cells from their schematics) read an agreement of 1.07 LSB
+  against the specification's 1 LSB. The model's fitted gain was 0.9536 and the transistors' 0.9658, and one
+  forced conversion (sample 10) differed by one code. Weights read with both plates at 0.3, 0.5, 0.7 or
+  0.95 V agreed within 0.02 %, so the array was not the cause. The sampling switches add a step to each
+  plate as they open, mostly their channel charge, which grows with the plate level. At tt it reads -4.85 mV
+  at 0.05 V, -0.65 mV at 0.5 V and +3.01 mV at 0.95 V, about 0.9 % of the differential input and bowed. The
+  model now adds this step to each held plate, interpolated over five levels that ``benches/model_hold.sp``
+  measures at the corner. The same run then reads 0.535 LSB (commit 9080521) with every code within one of
+  the transistors'.
+* **The comparator's noise deck fails under mismatch.** In ``comp_noise.sp`` the timing instance decides with
+  1 mV of input. Where a sample's offset is above 1 mV it decides the other way, the split is never found and
+  every noise figure reads 999. This happened in 6 of the first 10 tt samples of ``model_sndr``.
+  ``benches/model_noise.sp`` drives its timing instance, and biases its noise instance, 1 mV past the offset
+  that the comp_offset deck has just found for that sample.
+* **A reset at time zero is never seen.** A testbench that declares RST_N low from the start leaves the logic
+  unreset in Icarus, because the asynchronous reset of ``sar_logic`` waits for an edge that came before the
+  process started. The model's benches take RST_N low 10 ns into the run.
+* **Simulator differences.** Icarus 12 has no ``break`` or ``continue`` and reads ``$fgets`` into a vector only,
+  Verilator's ``$sscanf`` returns -1 when a line ends before the last field, and Verilator takes a comment
+  that starts with its own name as a pragma. The model avoids all four and runs in Icarus 12 and 13 and in
+  Verilator 5.046.
+
+The figures of the final runs are from commit 9080521, with the extracted sar_dac and the comparator and
+switches from their schematics (``signoff sim signoff/adc.toml BENCH``, one run for each corner):
+
+============ ======================== ======================= ======================= =====================
+bench        figure                   tt                      ss_cold                 ff_hot
+============ ======================== ======================= ======================= =====================
+model_sndr   sndr_db, 10 seeds        56.01 to 57.15          57.00 to 58.46          55.38 to 56.42
+model_agree  agreement_lsb            0.535                   not run                 not run
+model_ecg    hit_rate_pct             99.9997 (1.2 million)   not run                 not run
+============ ======================== ======================= ======================= =====================
+
+Each bench fits the model in its own run. ``rusage all`` gives these analysis times in seconds of one thread
+for each fitting run (the least and greatest over the ten tt seeds of ``model_sndr``): ``model_dac`` 2.3 to
+3.2, ``model_hold`` 0.5 to 1.2, the comp_offset deck 13.8 to 19.9 and ``model_noise`` 16.4 to 22.4, about
+39 s a run with the model. The model in Icarus takes about 2.3 s for 4096 samples. The record in
+``model_agree`` took 703 s, and the ECG record in Verilator 17 s after a 9 s build.
+
+The bridge fault ``tests/faults/dac_bridge_short.patch`` (bridge 4.9 x 5.125 um) makes the LSB array read
+-4.7 % (P) and -4.9 % (N) light at tt. On a patched clone of commit 9080521, ``model_sndr`` over two seeds
+read 52.03 to 52.16 dB at ff_hot, 52.69 to 52.94 dB at tt and 53.81 to 54.15 dB at ss_cold, so it fails at
+every corner. The LSB-array weights were read on a clone of commit af4e420, before the hold step.

@@ -32,11 +32,12 @@ First review
      - serious
      - Window centred on the prediction, k = round((p - 512)/32); TM=10 keeps the 16 aligned windows.
      - ``ripple`` bench (predictive DC input, ``pred_count``); logic bench with DC inputs at every edge code and
-       the model's ECG record (pending)
+       the model's ECG record (``model_ecg``)
    * - The bridge tolerance eats the SNDR margin.
      - serious
      - Bridge sized from the LSB node's own parasitics; re-sized once from the first extraction.
-     - ``dac_settle`` prints the LSB-array weight error; ``model_sndr`` on the extracted array (pending)
+     - ``dac_settle`` prints the LSB-array weight error; ``model_sndr`` on the extracted array, and its
+       bridge fault
    * - The benches did not fit the CPU budget.
      - serious
      - CPU table in the plan; testmode at 2 MS/s; ripple references its own clean conversions.
@@ -68,7 +69,7 @@ First review
    * - kT/C and SNDR margin figures were optimistic.
      - minor
      - Budget corrected to 0.23 mV at ff_hot and a 2 to 3 dB margin.
-     - ``model_sndr`` at ff_hot (pending)
+     - ``model_sndr`` at ff_hot
    * - The record's baseline decides its own fallback count.
      - minor
      - Baseline within 12 codes of 416, decay under 30 codes.
@@ -94,9 +95,9 @@ Second review
    * - The deciding common mode differs by about 0.47 V between predictive and conventional searches, so an
        untrimmed offset that moves with common mode splits the two modes.
      - serious
-     - Comparator noise is estimated at 0, 0.25 and 0.5 V common mode and the worst is judged. The model will
-       take offset and noise at the three common modes for each corner and seed and interpolate them.
-     - ``comp_noise``; model (pending)
+     - Comparator noise is estimated at 0, 0.25 and 0.5 V common mode and the worst is judged. The model takes
+       offset and noise at the three common modes for each corner and seed and interpolates them.
+     - ``comp_noise``; ``model_sndr``
    * - Prediction was switched off for abs(k) > 9, so a baseline at code 850 was never predicted.
      - serious
      - Ordinary decisions first, then the rest of the MSBs preset at once: one decision for abs(k) up to 9, two
@@ -215,8 +216,8 @@ weight-32 plate, and then half a unit on VREF on each top plate. No simulation w
    * - The gain-setting capacitor sits in the top level, outside the drawn array, so block runs of the array
        alone miss it.
      - minor
-     - The model takes the gain from the whole converter's fit or adds the capacitor to the array's weights.
-     - the model (pending)
+     - The model's array bench loads each top plate with the capacitor, so the weights include it.
+     - ``model_sndr``, ``model_agree``
    * - Cases worked with no fault: plate voltages after the weight-64 step and every preset (lowest top plate
        about 0.1 V in a conventional conversion, LSB node above 92 mV), VREF against VSS for the new
        capacitor (VREF keeps it out of ``top_plate_share`` and off the supply ripple), VREF droop, kT/C,

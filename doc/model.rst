@@ -10,8 +10,10 @@ of real ports ``vinp`` and ``vinn`` in volts.
 Equations
 ---------
 
-At the CLKS rising edge that starts a conversion (TRK falls) each top plate holds its input, plus a Gaussian
-draw of ``ktc_mv`` rms when noise is on. Each top plate then follows
+At the CLKS rising edge that starts a conversion (TRK falls) each top plate holds its input plus the hold
+step of the sampling switch, and a Gaussian draw of ``ktc_mv`` rms when noise is on. The hold step is
+interpolated linearly over the plate level between 0.05, 0.25, 0.5, 0.75 and 0.95 V, and held constant
+outside. Each top plate then follows
 
 .. math::
 
@@ -29,7 +31,8 @@ Box-Muller draws serves both noise sources, so a seed gives the same draws in Ic
 
 The ideal set, ``tests/cases/model_ideal.txt``, uses :math:`w_i = 2^i/544` on both sides. That is a
 512-unit binary array beside 32 units that never switch, so the weight-64 plates scale the input by exactly
-15/16 and an ideal conversion gives floor(512 + 480 (VINP - VINN) / 1 V). Offset, noise and kT/C are zero.
+15/16 and an ideal conversion gives floor(512 + 480 (VINP - VINN) / 1 V). Offset, noise, kT/C and the hold
+steps are zero.
 
 Timing
 ------
@@ -70,6 +73,11 @@ on.
      - mV rms
      - ``benches/model_noise.sp``, an estimate from .noise as in ``comp_noise``, with the timing instance
        driven 1 mV past the offset just found
+   * - ``hold_step_v05_mv``, ``hold_step_v25_mv``, ``hold_step_v50_mv``, ``hold_step_v75_mv``,
+       ``hold_step_v95_mv``
+     - mV
+     - ``benches/model_hold.sp``, the step of each plate as the switches open at 0.05 to 0.95 V, beyond the
+       lift of its weight-64 plate at ENS; P gives 0.05 and 0.25 V, N gives 0.75 and 0.95 V, both give 0.5 V
    * - ``ktc_mv``
      - mV rms
      - :math:`\sqrt{kT/C}` with C the charge of a 10 mV input step while the switches track (the smaller side)
@@ -136,6 +144,41 @@ Run one bench while designing, for example::
 
 ``make model-smoke`` converts DC inputs in TM=01 and TM=00 with the ideal set in Icarus.
 
+Results
+-------
+
+Figures from commit 9080521, with the extracted sar_dac and the comparator and switches from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Row
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - ``model_sndr.sndr_db``, 10 seeds a corner
+     - 56.01 to 57.15 dB
+     - 57.00 to 58.46 dB
+     - 55.38 to 56.42 dB
+     - at least 54 dB
+   * - ``model_agree.agreement_lsb``
+     - 0.535 LSB
+     -
+     -
+     - at most 1 LSB
+   * - ``model_ecg.hit_rate_pct`` (stretch)
+     - 99.9997 %
+     -
+     -
+     - at least 90 %
+
+In ``model_agree`` the transistors' code error is 0.47 LSB and the model's 0.52 LSB, and no code differs by
+more than one. The planted fault ``tests/faults/dac_bridge_short.patch`` draws the bridge at 4.9 x 5.125 um,
+and ``model_sndr`` then reads 52.0 to 54.2 dB over two seeds at the three corners, below 54 dB for at
+least one seed at each.
+
 Limitations
 -----------
 
@@ -145,5 +188,7 @@ Limitations
   on the plates is left out.
 - kT/C is one estimate from the sampled capacitance. The noise sampled on the weight-64 bottom plates and on
   the LSB nodes is left out.
+- The hold step is read with no conversion before it. Its dependence on the input's slope and on the
+  source impedance is left out.
 - Reference settling, hold droop and the comparator's kickback are not modelled. The transistor record is the
   check of all three (``model_agree``).
