@@ -161,14 +161,13 @@ proc fit {} {
 }
 
 # MODEL RUN
-proc run_model {stimulus codes noise {plusargs {}}} {
+proc run_model {simulator stimulus codes noise {plusargs {}}} {
     global root folder seed
     set sources [list $root/rtl/sar_logic.sv $root/rtl/sar_model.sv $root/benches/model_tb.sv]
     set arguments [list +model_params=[file join $folder model_params.txt] +stimulus=$stimulus +codes=$codes \
         +model_noise=$noise +model_seed=$seed {*}$plusargs]
     set log [file join $folder model.log]
-    if {[llength [auto_execok verilator]] && [file size $stimulus] > 2000000} {
-        # a long record runs in Verilator
+    if {$simulator eq "verilator"} {
         set build [file join $folder verilator]
         if {[catch {exec verilator --binary --timing -O2 -Wno-fatal -Wno-lint -Wno-style --top-module model_tb \
                 -Mdir $build -o model_tb {*}$sources > [file join $folder verilator.log] 2>@1}]} {
@@ -219,13 +218,13 @@ switch $mode {
     sndr {
         set stimulus [file join $folder sine.txt]
         python measure.model_sndr stimulus $stimulus
-        run_model $stimulus [file join $folder codes.txt] 1 {+tm=0 +alpha=2}
+        run_model icarus $stimulus [file join $folder codes.txt] 1 {+tm=0 +alpha=2}
         print [python measure.model_sndr figures [file join $folder codes.txt]]
     }
     agree {
         set stimulus [file join $folder record_inputs.txt]
         python measure.model_agree stimulus $stimulus
-        run_model $stimulus [file join $folder codes.txt] 0 {+tm=0 +alpha=2}
+        run_model icarus $stimulus [file join $folder codes.txt] 0 {+tm=0 +alpha=2}
         write_top_level
         set deck [read_file [file join $root benches/record.sp]]
         regsub -line {^\.include spice/sar_adc\.spice$} $deck ".include [file join $folder sar_adc.spice]" deck
@@ -237,7 +236,8 @@ switch $mode {
     ecg {
         set stimulus [file join $folder ecg.txt]
         python measure.model_ecg stimulus $stimulus
-        run_model $stimulus [file join $folder codes.txt] 1 {+tm=0 +alpha=2}
+        # 1.2 million conversions run in Verilator
+        run_model verilator $stimulus [file join $folder codes.txt] 1 {+tm=0 +alpha=2}
         print [python measure.model_ecg figures $stimulus [file join $folder codes.txt]]
     }
     fit {}
