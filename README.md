@@ -30,7 +30,8 @@ CLKS and RST_N. The test-mode, window, gain and output pins meet the logic's bri
 
 The converter's figures below come from the sign-off run of `.ci/run` on a clean clone of commit 354e3d4,
 with the kit's transistors. The capacitor array is the extracted layout in every converter bench; the other
-analog cells are simulated from their schematics. No model exists yet. tt is 1.2 V and 27 C, ss_cold 1.08 V
+analog cells are simulated from their schematics. The model's rows were not part of that run, and
+`doc/model.rst` gives their figures from single runs of each bench. tt is 1.2 V and 27 C, ss_cold 1.08 V
 and -20 C, ff_hot 1.32 V and 85 C.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
@@ -61,7 +62,7 @@ reads 0.25, 0.23 and 0.28 LSB at tt, ss_cold and ff_hot (at most 3 LSB), the LSB
 and -0.30 % (within 1.5 %), the top-plate parasitic share 2.65, 2.45 and 2.91 % (at most 4 %), and the sine
 error rebuilt from its bit and preset steps under mismatch (project row `array_sine_error`, ten seeds a
 corner) at most 0.202, 0.202 and 0.218 LSB rms (at most 0.23); DRC and LVS pass and the planted layout fault
-is caught. The rows of the model, the logic bench and reset test and the logic flow have no bench yet; they
+is caught. The rows of the logic bench and reset test and the logic flow have no bench yet; they
 stand in `signoff/pending` with the parts still to be built, as does the simulation cost of the sign-off.
 
 ## Getting started
@@ -81,6 +82,10 @@ Run the tests and the whole sign-off, as CI does:
 
 `make all` generates the cell netlists from the xschem schematics, compiles the logic for d_cosim and types out
 the bench stimuli from `tests/cases/`.
+
+`make model-smoke` converts a few DC inputs with the real-number model and its ideal parameters in Icarus, and
+`make model-sndr` fits the model and runs its SNDR bench at the three corners over three seeds each
+(`doc/model.rst`).
 
 `make clkgen-schematic` writes `cells/sar_clkgen.sch` again from `scripts/sar_clkgen_sch.tcl` after the script
 is edited. `make clkgen-sweep` runs the clock generator under the whole-circuit options at 80 supplies over the
