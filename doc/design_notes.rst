@@ -891,7 +891,7 @@ met while fitting it.
   against the specification's 1 LSB. The model's fitted gain was 0.9536 and the transistors' 0.9658, and one
   forced conversion (sample 10) differed by one code. Weights read with both plates at 0.3, 0.5, 0.7 or
   0.95 V agreed within 0.02 %, so the array was not the cause. The sampling switches add a step to each
-  plate as they open, mostly their channel charge, which grows with the plate level. At tt it reads -4.85 mV
+  plate as they open, and the step grows with the plate level. At tt it reads -4.85 mV
   at 0.05 V, -0.65 mV at 0.5 V and +3.01 mV at 0.95 V, about 0.9 % of the differential input and bowed. The
   model now adds this step to each held plate, interpolated over five levels that ``benches/model_hold.sp``
   measures at the corner. The same run then reads 0.535 LSB (commit 9080521) with every code within one of

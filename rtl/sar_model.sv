@@ -199,8 +199,8 @@ module sar_model (
     top_n = plate(held_n, W_N, dn, ens);
   end
 
-  // The switches add a step that follows the input level, mostly their channel charge, between 0.05, 0.25, 0.5,
-  // 0.75 and 0.95 V, held constant outside.
+  // The switches add a step as they open that follows the plate level. It is interpolated between 0.05, 0.25,
+  // 0.5, 0.75 and 0.95 V and held constant outside.
   function automatic real hold_level(input int index);
     case (index)
       0: return 0.05;
