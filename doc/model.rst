@@ -4,7 +4,8 @@ Real-number model
 ``rtl/sar_model.sv`` models the converter around the very ``rtl/sar_logic.sv``. The sampling switches, the
 two capacitor arrays and the comparator are real-number equations, and the clock generator is a timed loop
 that clocks the logic with RDY. The model runs in Icarus (``iverilog -g2012``, versions 12 and 13) and in
-Verilator (``--binary --timing``). Its pins are those of the macro, except that the analog input is the pair
+Verilator (``--binary --timing --timescale 1ns/1ps``, the last because ``sar_logic`` has no timescale of its
+own). Its pins are those of the macro, except that the analog input is the pair
 of real ports ``vinp`` and ``vinn`` in volts.
 
 Equations

@@ -117,7 +117,7 @@ module sar_model (
       extra = "";
       // The fields are counted here, because $sscanf in Verilator returns -1 when a line ends early.
       void'($sscanf(line, "%s %s %s", name, text, extra));
-      fields = (name != "") + (text != "") + (extra != "");
+      fields = int'(name != "") + int'(text != "") + int'(extra != "");
       if (name != "") begin
         if (fields != 2) $fatal(1, "sar_model: %s:%0d: expected 'name value'", path, number);
         index = index_of(name);
@@ -271,6 +271,8 @@ module sar_model (
   // CLOCK GENERATOR LOOP
   int count = 0;
 
+  // The delays come from the parameter file, so Verilator cannot see that they are never zero.
+  /* verilator lint_off ZERODLY */
   initial begin
     forever begin
       @(negedge trk);
@@ -289,6 +291,8 @@ module sar_model (
       end
     end
   end
+
+  /* verilator lint_on ZERODLY */
 
   always @(posedge valid) decisions = count;
 

@@ -169,7 +169,7 @@ proc run_model {simulator stimulus codes noise {plusargs {}}} {
     set log [file join $folder model.log]
     if {$simulator eq "verilator"} {
         set build [file join $folder verilator]
-        if {[catch {exec verilator --binary --timing -O2 -Wno-fatal -Wno-lint -Wno-style --top-module model_tb \
+        if {[catch {exec verilator --binary --timing --timescale 1ns/1ps -O2 --top-module model_tb \
                 -Mdir $build -o model_tb {*}$sources > [file join $folder verilator.log] 2>@1}]} {
             fail "Verilator build failed (see [file join $folder verilator.log])"
         }
