@@ -99,6 +99,14 @@ def test_ktc_takes_the_smaller_plate():
     assert figures["ktc_mv"] == pytest.approx(0.06436, rel=1e-3)
 
 
+def test_ktc_takes_the_smaller_plate_in_either_order():
+    table = dac_run(IDEAL, IDEAL, capacitance=1e-12)
+    table["i(vinp)"], table["i(vinn)"] = table["i(vinn)"], table["i(vinp)"]
+    figures = dac_figures(table, VREF, 26.85, hold_tables())
+    assert figures["sampled_p_ff"] == pytest.approx(1100, rel=0.01)
+    assert figures["ktc_mv"] == pytest.approx(0.06436, rel=1e-3)
+
+
 def test_ktc_known_answer():
     assert ktc_mv(1e-12, 26.85) == pytest.approx(0.06436, rel=1e-3)
     assert ktc_mv(0.25e-12, 26.85) == pytest.approx(2 * 0.06436, rel=1e-3)
