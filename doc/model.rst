@@ -120,7 +120,9 @@ RST_N low after time 0.
 Fitting benches
 ---------------
 
-``model_sndr``, ``model_agree`` and ``model_ecg`` are command benches in ``signoff/adc.toml``.
+``model_sndr``, ``model_agree`` and ``model_ecg`` are command benches in ``signoff/adc.toml``. Because the
+configuration gives sar_dac its layout, ``$SIGNOFF_NETLIST`` carries the array as extracted by Magic, and the
+comparator, the switches and the clock generator from their schematics.
 ``scripts/model_bench.tcl`` writes each deck with the run's ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``,
 runs ngspice on one thread, gathers the printed figures into ``model_params.txt`` in the run folder, runs
 ``benches/model_tb.sv`` around the model and calls the measurement. A failed ngspice run, a missing figure,
