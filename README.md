@@ -30,7 +30,8 @@ CLKS and RST_N. The test-mode, window, gain and output pins meet the logic's bri
 
 The converter's figures below come from the sign-off run of `.ci/run` on a clean clone of commit 354e3d4,
 with the kit's transistors. The capacitor array is the extracted layout in every converter bench; the other
-analog cells are simulated from their schematics. No model exists yet. tt is 1.2 V and 27 C, ss_cold 1.08 V
+analog cells are simulated from their schematics. The model's rows were not part of that run, and
+`doc/model.rst` gives their figures from single runs of each bench. tt is 1.2 V and 27 C, ss_cold 1.08 V
 and -20 C, ff_hot 1.32 V and 85 C.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
@@ -61,13 +62,12 @@ reads 0.25, 0.23 and 0.28 LSB at tt, ss_cold and ff_hot (at most 3 LSB), the LSB
 and -0.30 % (within 1.5 %), the top-plate parasitic share 2.65, 2.45 and 2.91 % (at most 4 %), and the sine
 error rebuilt from its bit and preset steps under mismatch (project row `array_sine_error`, ten seeds a
 corner) at most 0.202, 0.202 and 0.218 LSB rms (at most 0.23); DRC and LVS pass and the planted layout fault
-is caught. The rows of the model have no bench yet; they stand in `signoff/pending` with the parts still to
-be built, as does the simulation cost of the sign-off. The logic flow's rows are judged by the `logic_flow`
-bench, which has not been part of a CI run yet; its figures are in `doc/design_notes.rst`.
+is caught. The model, the logic testbench, the reset test and the logic flow have not been part of a CI run
+yet; their figures are in `doc/design_notes.rst` and `doc/model.rst`.
 
 ## Getting started
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with XSPICE, xschem, Verilator, Magic, Netgen,
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with XSPICE, xschem, Verilator, Icarus Verilog, Magic, Netgen,
 OpenROAD and yosys with OpenROAD-flow-scripts under `$FLOW_HOME` (the logic flow), Tcl, Python 3 with numpy, pytest and the klayout module (`$PYTHON_EXE`), and the `signoff` tool, which judges the configurations in `signoff/adc.toml` (the converter) and
 `signoff/dac.toml` (the drawn capacitor array) against the locked limits of the specification. Only a last line of `SIGNOFF PASS` from `signoff` means signed off;
 `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
@@ -82,6 +82,10 @@ Run the tests and the whole sign-off, as CI does:
 
 `make all` generates the cell netlists from the xschem schematics, compiles the logic for d_cosim and types out
 the bench stimuli from `tests/cases/`.
+
+`make model-smoke` converts a few DC inputs with the real-number model and its ideal parameters in Icarus, and
+`make model-sndr` fits the model and runs its SNDR bench at the three corners over three seeds each
+(`doc/model.rst`).
 
 `make clkgen-schematic` writes `cells/sar_clkgen.sch` again from `scripts/sar_clkgen_sch.tcl` after the script
 is edited. `make clkgen-sweep` runs the clock generator under the whole-circuit options at 80 supplies over the
@@ -122,10 +126,10 @@ and fast corners and prints the figures of the `logic_flow` bench. It takes abou
 |---|---|
 | `cells/` | xschem schematics and symbols of the analog cells |
 | `spice/sar_adc.spice` | the top level, hand-written |
-| `rtl/` | SAR and predictor logic, and the d_cosim wrapper |
-| `benches/` | ngspice decks |
+| `rtl/` | SAR and predictor logic, the d_cosim wrapper and the real-number model (`doc/model.rst`) |
+| `benches/` | ngspice decks, and the model's testbench |
 | `measure/` | Python measurements called after the decks, with their tests in `tests/` |
 | `tests/logic/` | the logic testbench and the reset test |
-| `scripts/` | generators of regular schematics and of the bench stimuli, and the clock generator's supply sweep |
+| `scripts/` | generators of regular schematics and of the bench stimuli, the clock generator's supply sweep, the model benches' driver and the logic flow |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes and datasheet |
