@@ -101,7 +101,7 @@ Testbenches read these hierarchically on the instance.
      - Content
    * - ``decisions``
      - int
-     - RDY rising edges of the last finished conversion, latched when VALID rises (10 for a conventional one)
+     - RDY rising edges of the last finished conversion, latched when VALID rises (11 for a conventional one: ten decisions and the edge that stores the code)
    * - ``held_code``
      - real
      - held differential input after the input scaling, in LSB of the mean array step, plus 512; an ideal

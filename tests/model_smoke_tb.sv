@@ -36,11 +36,12 @@ module model_smoke_tb;
         failures++;
       end
     end
-    if (predicted && (pred !== 1'b1 || dut.decisions > 9)) begin
+    if (predicted && (pred !== 1'b1 || dut.decisions > 10)) begin
       $display("FAIL tm=%b input %0d: pred %b after %0d decisions", mode, code, pred, dut.decisions);
       failures++;
     end
-    if (mode == 2'b01 && dut.decisions != 10) begin
+    // ten decisions and the RDY edge that stores the code
+    if (mode == 2'b01 && dut.decisions != 11) begin
       $display("FAIL tm=01 input %0d: %0d decisions", code, dut.decisions);
       failures++;
     end
