@@ -38,6 +38,13 @@ Logic in the simulator
   edge falls between the last decision and the next RDY edge: the present logic then outputs no code, as
   for any conversion not ended by the next sample, where the first one did. The end of a conversion (TRK
   rising) comes on that same RDY edge in both, so the conversion time is unchanged.
+* **The bridges hid the capture timing.** Every pin of the logic had the same 1 ns bridge, so cmp, which
+  leads RDY by only 0.10 to 0.25 ns, was always taken in time. The routed logic captures cmp 2.27 ns after
+  the RDY pin at the slow corner, through three delay cells and the RDY tree, and cmp reaches its last
+  register 1.749 ns after its pin (``logic_flow``, commit 7111eeb). The RDY and cmp bridges now carry these two
+  delays at every corner, so the transistor benches take each decision with the real comparator's lead and
+  hold. The record at ff_hot (``signoff sim``, extracted array) then read 0.587 LSB against 0.33 LSB in the
+  CI run of commit 354e3d4, with samples 8 to 12 and 14 one code lower and every other code the same.
 * **fin glitched conv's clear.** fin, a decode of the state register, cleared conv asynchronously, so a
   transition through another state code could end a conversion early. fin is now a register set on the RDY
   edge that updates DOUT, and conv's clear holds until conv itself has fallen and reset it.
@@ -277,6 +284,12 @@ activity. Of the 105.7 uW, 59.7 uW is the registers and 33.9 uW the clock trees.
 time and 539 s of CPU time (517 s user and 21 s system, ``/usr/bin/time`` of the ``signoff sim`` run), of
 which the flow itself took 311 s of wall time. Detailed routing is the longest step, 229 s on commit 988e0a8.
 
+The logic's 105.7 uW is far above the 7 uW that the analog cells and the reference draw, and almost all of
+it is clocking: every one of the 121 registers sees about 10 RDY edges a sample, although the predictor, DOUT
+and the flags (56 of them) change once a sample. Clocking those once a sample (from CLKS, with the update
+taken when VALID is high) would cut about a third. That change is not built, and no row of the specification
+bounds the logic's power.
+
 What the flow does not cover:
 
 * TRK rises at the end of a conversion through conv's asynchronous clear (fin clears conv). That path is
@@ -288,9 +301,10 @@ What the flow does not cover:
   nets as well as cells.
 * The clock generator figures are at ff_hot and are held against both Liberty corners, which span 1.08 V,
   125 C to 1.32 V, -40 C, wider than the specification's temperature range.
-* The whole-circuit benches still see the logic through 1 ns bridges on every pin. They do not model the
-  RDY delay, which puts the capture edge 2.27 ns after the RDY pin at the slow corner and 0.98 ns at the
-  fast corner.
+* The whole-circuit benches see the logic through 1 ns bridges, except RDY and cmp. Their bridges carry the
+  slow-corner capture edge (2.27 ns after the RDY pin, 0.98 ns at the fast corner) and the slow-corner cmp
+  arrival (1.749 ns), so the transistor benches decide with the real comparator's lead and hold around the
+  routed logic's capture. The fast corner's earlier capture is not simulated.
 
 Failures met while building the flow:
 

@@ -47,8 +47,14 @@ Xib_rst rst_i RST_N VDDD VSS sg13g2_buf_1
 
 * TM, MSB_IN and ALPHA meet the logic's bridge directly, and DOUT and the flags come straight from it, since these
 * pins join the logic to the outside and no analog cell. Each kit buffer there cost about 1 % of a whole-circuit run.
-Abridge_in [clks_i rst_i TM1 TM0 MSB_IN3 MSB_IN2 MSB_IN1 MSB_IN0 ALPHA2 ALPHA1 ALPHA0 rdy_i cmp_i]
-+ [d_clks d_rst d_tm1 d_tm0 d_m3 d_m2 d_m1 d_m0 d_a2 d_a1 d_a0 d_rdy d_cmp] logic_in
+Abridge_in [clks_i rst_i TM1 TM0 MSB_IN3 MSB_IN2 MSB_IN1 MSB_IN0 ALPHA2 ALPHA1 ALPHA0]
++ [d_clks d_rst d_tm1 d_tm0 d_m3 d_m2 d_m1 d_m0 d_a2 d_a1 d_a0] logic_in
+
+* RDY reaches the registers through three delay cells and the RDY tree, and cmp through its own buffer tree,
+* so both bridges carry the routed logic's slow-corner delays. cmp leads RDY by only 0.1 to 0.25 ns, and the
+* capture edge must fall inside the time that the comparator holds its decision.
+Abridge_rdy [rdy_i] [d_rdy] logic_rdy
+Abridge_cmp [cmp_i] [d_cmp] logic_cmp
 
 * LOGIC
 * Outputs follow vlnggen's order: the status vector, then the control vector.
@@ -90,8 +96,12 @@ Xob_dn1 dn1 dn1_l VDDD VSS sg13g2_buf_1
 Xob_dn0 dn0 dn0_l VDDD VSS sg13g2_buf_1
 
 * BRIDGE MODELS
-* One nanosecond each way stands in for the synthesised logic's own delay.
+* One nanosecond each way stands in for the synthesised logic's own delay. The RDY and cmp delays are the
+* capture edge and the latest cmp arrival at the registers after their pins, at the slow corner of the
+* logic flow (logic_flow bench, commit 7111eeb).
 .model logic_in adc_bridge in_low=0.45 in_high=0.65 rise_delay=1n fall_delay=1n
+.model logic_rdy adc_bridge in_low=0.45 in_high=0.65 rise_delay=2.27n fall_delay=2.27n
+.model logic_cmp adc_bridge in_low=0.45 in_high=0.65 rise_delay=1.75n fall_delay=1.75n
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 .model sar_logic_cosim d_cosim simulation="$ROOT/build/cosim/sar_cosim.so"
 
