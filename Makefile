@@ -13,7 +13,7 @@ JOBS ?= $(shell nproc)
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists cosim stimuli layout kit-rules flow clkgen-schematic clkgen-sweep record mismatch crossings model-smoke model-sndr logic-bench logic-reset test clean
+.PHONY: all netlists cosim stimuli layout kit-rules flow clkgen-schematic clkgen-sweep record mismatch crossings datasheet-plots model-smoke model-sndr logic-bench logic-reset test clean
 
 all: netlists cosim stimuli layout
 
@@ -76,6 +76,10 @@ kit-rules: build/layout/sar_dac.gds
 
 doc/sar_dac.png: build/layout/sar_dac.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
+# the datasheet's plots, from the last whole sign-off run of signoff/adc.toml
+datasheet-plots:
+	PYTHONPATH=$(CURDIR) python3 scripts/datasheet_plots.py build/signoff/adc/spec doc
 
 # MODEL
 MODEL_SOURCES := rtl/sar_logic.sv rtl/sar_model.sv
