@@ -58,10 +58,10 @@ DC input sits at the centre of its held code, which for held code c is a differe
 (c + 0.5 - 512) / 480 V around 0.5 V. Inputs of 0 to 1.0 V reach only the held codes 32 to 991, and the bench
 uses no code outside that range.
 
-The bench carries its own reference predictor, written from the plan's rules in codes and comparisons rather
+The bench carries its own reference predictor, written from the conversion rules in codes and comparisons rather
 than from the logic's registers. Every decision of the ideal model is taken as "held code at or above a trial
 level", which gives the code, the flags and the decision count of each conversion. The amplitude, slope,
-saturation count and forced count are then updated as the plan describes. For every sample the bench checks
+saturation count and forced count are then updated by those rules. For every sample the bench checks
 that:
 
 * VALID rises once in the period of a finished conversion, never in that of an abandoned or skipped one, and
@@ -94,12 +94,12 @@ LSB search saturated                                   the above + 10
 TM=10                                                  7
 ====================================================== =========
 
-Two points of the plan are read as follows:
+Two points of the conversion rules are read as follows:
 
 * TM=10 takes the free first decision before its preset, as every other conversion does, and ignores it.
-  The plan says only that TM=10 presets at once and runs the 6-bit search, so the count of 7 is our reading.
+  The rules say only that TM=10 presets at once and runs the 6-bit search, so the count of 7 is our reading.
 * Both roundings, of amplitude plus slope and of (p - 512) / 32, go half up. Rounding half down would leave
-  p = 528 15 codes from the edge of its window, against the 16 that the plan states.
+  p = 528 15 codes from the edge of its window, against the 16 that the rules state.
 
 The sequence runs in groups, each of which prints its failed checks:
 

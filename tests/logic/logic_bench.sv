@@ -144,7 +144,7 @@ module logic_bench;
   end
 
   // REFERENCE PREDICTOR
-  // Written from the conversion rules of the plan, in codes and comparisons rather than in the logic's own
+  // Written from the conversion rules, in codes and comparisons rather than in the logic's own
   // registers. Every comparator decision of the ideal model is "held code at or above a trial level".
   int  ref_amplitude = 512;
   real ref_slope = 0.0;                    // codes per sample
