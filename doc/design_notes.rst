@@ -696,6 +696,75 @@ Whole-circuit simulation
   note that an operating point converged only by ngspice's transient fallback (see the operating points at
   ss_cold above); the first sample edge comes 0.7 us after the reset ends, and the figures start there.
 
+* **CPU time of the CI sign-off with the model, the logic and the flow.** The sign-off run of ``.ci/run`` on a
+  clean clone of commit 4e96287 (eight cores to itself) printed these analysis times from ``rusage all``, in
+  seconds of one thread. The RDY and cmp bridges carry the routed logic's delays in this run.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - bench
+       - tt
+       - ss_cold
+       - ff_hot
+     * - ramp (16 conversions)
+       - 533
+       - 542
+       - 523
+     * - record (24)
+       - 679
+       - 697
+       - 680
+     * - ripple (20)
+       - 559
+       - 558
+       - 562
+     * - overrange (9)
+       - 344
+       - 346
+       - 340
+     * - ends (12)
+       - 389
+       - 383
+       - 370
+     * - fullscale (4)
+       - 142
+       - 141
+       - 137
+     * - testmode (4 fit, then 52 at 2 MS/s)
+       - 135 + 1343
+       -
+       -
+     * - energy (predictive, then conventional record)
+       - 695 + 783
+       -
+       -
+     * - comp_offset (ten seeds a corner)
+       - 413 for all 30 runs
+       -
+       -
+     * - model_sndr (ten seeds a corner, six analyses each)
+       - 1040 for all 30 runs
+       -
+       -
+     * - model_agree (fits and the transistor record)
+       - 727, of which the record 691
+       -
+       -
+     * - model_ecg (fits; the model runs in Verilator)
+       - 37
+       -
+       -
+     * - bridge fault on model_sndr (30 runs)
+       - 972
+       -
+       -
+
+  The sum is about 235 CPU-minutes, with comp_noise, sw_ron, the comparator fault, the logic benches and
+  dac.toml on top, against 150. A record conversion costs 28.3 s of one thread at tt against 15 s. The logic
+  flow adds about 9 CPU-minutes that are not simulation. The whole CI run took 48.6 minutes of wall time and
+  250 minutes of user time, above the aim of 30 minutes.
+
 * **Attempts on the simulation cost so far.** The aim is 15 s of one thread a record conversion at tt and
   150 CPU-minutes for the sign-off. Each attempt is described above with its runs.
 

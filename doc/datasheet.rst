@@ -1,0 +1,571 @@
+mamoru-sar datasheet
+====================
+
+10-bit, 1 MS/s differential SAR ADC hard macro on IHP SG13G2, with an alpha-beta predictor that presets the
+four MSB capacitors before each sample.
+
+Design
+------
+
+The converter samples a differential input on the top plates of a split capacitor array and resolves it by
+successive approximation with a double-tail dynamic comparator. An asynchronous clock generator strobes the
+comparator, detects each decision and times the settle before the next one. The SAR and predictor logic
+keeps an amplitude and a slope of the signal. Before each sample it predicts the next code, takes one free
+decision on the held sample, and then switches the four MSB capacitors (weights 256, 128, 64 and 32 LSB) at
+once to the 64-code window centred on the prediction. Six LSB decisions inside the window then give the code.
+A slow biopotential signal stays inside its window from sample to sample, so a typical sample takes 7
+decisions instead of 10.
+
+A prediction more than nine windows from mid-scale is confirmed by one to three ordinary decisions before
+the rest of the MSBs is switched, so that no preset takes a top plate below ground. A search that ends all
+ones or all zeros is saturated: every driver returns to VREF and the same held sample is converted again,
+conventionally, within the period. Two saturations in a row start four conventional conversions, after
+which the predictor is seeded again from the last two codes.
+
+::
+
+           VINP  VINN                       VREF                      VDDA
+             |     |                          |                         |
+        +----+-----+---------+       +--------+---------+        +------+------+
+        | sar_sw (top plate, |       | sar_dac          |  TOPP  | sar_comp    |
+        | LSB node, w64 cap) |------>| 2 x sar_cdac     |------->| double tail |
+        +--------------------+       | 18 drivers       |  TOPN  +------+------+
+                 ^ TRK               +--------^---------+               | OUTP/OUTN
+                 |                            | DP/DN[8:0], ENS         v
+        +--------+----------------------------+---------+  RDY  +-------------+
+        | sar_logic (SystemVerilog)                     |<------| sar_clkgen  |
+        | SAR sequencing, alpha-beta predictor, modes   |------>| ready detect|
+        +---------------------^-------------------------+ TRK,  | settle delay|
+            CLKS RST_N TM ALPHA MSB_IN        DOUT VALID  LONG  +-------------+
+                                              SATH SATL PRED FORCED
+
+.. list-table:: Blocks
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Block
+     - Content
+   * - sar_sw
+     - CMOS transmission gates with a series NMOS pair whose middle node is held at VREF while off. Three per
+       side: top plate to the input, LSB node to VREF, weight-64 bottom plates to the input.
+   * - sar_dac
+     - Both sar_cdac halves on cap_cmim (4.9 um units) with their 18 bottom-plate drivers, drawn
+       common-centroid with a dummy ring. Each half is an MSB sub-array (256, 128, 64 and 32 LSB), a bridge
+       capacitor and an LSB sub-array (16 to 1 LSB and a terminating unit).
+   * - sar_comp
+     - Double-tail dynamic comparator on VDDA, input pair 4u/0.26u in two fingers.
+   * - sar_clkgen
+     - Ready detect, strobe, and short and long settle delays made of NAND-stage lines on VDDD.
+   * - sar_logic
+     - Synthesised SystemVerilog: SAR sequencing, predictor, fallback and test modes.
+   * - interface
+     - A kit standard cell (sg13g2_stdcell) buffers every signal between the logic and the analog cells.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - VINP, VINN
+     - in
+     - Differential input, 0 to 1.0 V each, 2 Vpp differential full scale
+   * - VREF
+     - in
+     - 1.0 V reference of the bottom-plate drivers, with 15 pF of on-chip MIM decoupling
+   * - VDDA
+     - supply
+     - Comparator alone, 1.08 to 1.32 V
+   * - VDDD
+     - supply
+     - Clock generator, interface buffers, switch and driver control, 1.08 to 1.32 V
+   * - VSS
+     - ground
+     -
+   * - CLKS
+     - in
+     - Sampling clock, 1 MHz; the input is sampled on the rising edge
+   * - RST_N
+     - in
+     - Asynchronous reset, active low
+   * - TM[1:0]
+     - in
+     - Mode (table below)
+   * - MSB_IN[3:0]
+     - in
+     - Window under test in TM=10
+   * - ALPHA[2:0]
+     - in
+     - Slope gain of the predictor, 2^-ALPHA
+   * - DOUT[9:0]
+     - out
+     - Code, offset binary, 512 at zero differential input
+   * - VALID
+     - out
+     - Rises when DOUT is updated, falls at the next CLKS rising edge
+   * - SATH, SATL
+     - out
+     - The LSB search ended all ones or all zeros
+   * - PRED
+     - out
+     - The code came from a predictive search inside its window
+   * - FORCED
+     - out
+     - The code came from one of the four forced conventional conversions
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - TM
+     - Operation
+   * - 00
+     - Predictive. The first conversion after reset, and after every entry to TM=00, is conventional and
+       seeds the amplitude with its code and the slope with zero.
+   * - 01, 11
+     - Conventional: ten decisions a sample. The predictor follows the codes.
+   * - 10
+     - Window test. The four MSB capacitors are preset to window k = 2 MSB_IN - 15 at once, the six-bit search
+       runs alone, and DOUT returns {MSB_IN, raw LSB code} with SATH and SATL. The predictor and the
+       saturation count are frozen.
+
+The slope is a signed number with 8 fraction bits, saturating at +-127 codes a sample, and is updated by
+2^-ALPHA of the prediction error after each code.
+
+Timing
+------
+
+The input is sampled on the rising edge of CLKS, when the sampling switches open. The clock generator then
+strobes the comparator, and each decision is followed by a short settle, or by a long one after a preset or
+a return of the drivers to VREF. After the last decision every driver returns to VREF for a long settle, and
+the next RDY edge stores DOUT and the flags, raises VALID, updates the predictor and ends the conversion
+(TRK rises). The switches then track the input until the next CLKS edge. A conversion that has not ended at
+the next CLKS rising edge is abandoned: no code is output for it, the predictor is left unchanged and the
+switches track through to the following edge, so that one more sample is skipped.
+
+.. list-table:: Clock generator delays (``clkgen`` bench, schematic, commit 109f986)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Delay (ns)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - First strobe after the sampling edge
+     - 12.2
+     - 15.5
+     - 12.1
+   * - Short settle, RDY fall to the next strobe
+     - 12.0
+     - 15.1
+     - 12.0
+   * - Long settle, RDY fall to the next strobe
+     - 23.2
+     - 28.6
+     - 23.8
+   * - RDY high
+     - 3.02
+     - 4.22
+     - 2.75
+   * - Short RDY cycle, RDY rise to the next strobe
+     - 15.0
+     - 19.3
+     - 14.7
+   * - cmp ahead of RDY at the logic side of the buffers
+     - 0.149
+     - 0.247
+     - 0.103
+   * - cmp held after RDY rises, to the comparator reset
+     - 2.53
+     - 3.39
+     - 2.41
+
+.. list-table:: Decisions a conversion
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Conversion
+     - Decisions
+   * - predictive, window 0
+     - 6
+   * - predictive, window up to 9 from mid-scale
+     - 7
+   * - predictive, windows 10 to 13
+     - 8
+   * - predictive, windows 14 and 15
+     - 9
+   * - conventional (TM=01, 11, forced)
+     - 10
+   * - test mode (TM=10)
+     - 7
+   * - saturated, then reconverted
+     - up to 19
+
+Each conversion takes one more RDY edge, after the final long settle, which stores the code. The longest
+conversion at ss_cold, estimated from the delays above and the comparator's 3.8 ns decision at 1 mV, takes
+about 500 ns, which leaves at least 500 ns of the 1 us period for tracking.
+
+Electrical characteristics
+--------------------------
+
+tt is 1.2 V and 27 C, ss_cold 1.08 V and -20 C, ff_hot 1.32 V and 85 C, each with VREF at 1.0 V. Every
+figure comes from the sign-off run of ``.ci/run`` on a clean clone of commit 4e96287. Transistor figures
+simulate the extracted capacitor array with the other analog cells from their schematics; the logic runs
+in ngspice through d_cosim, with the RDY and cmp bridges carrying the routed logic's slow-corner delays.
+Code error is the largest residual after the best-fit offset and gain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 11 11 11 17
+
+   * - Characteristic
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - Code error, full-scale ramp, TM=01
+     - 2 LSB at tt, 3 LSB
+     - 0.57
+     - 0.82
+     - 0.48
+     - transistors, ``ramp``
+   * - Codes reached by the ramp over nominal codes 16 to 1008
+     - printed
+     - 33 to 991
+     - 36 to 987
+     - 28 to 996
+     - transistors, ``ramp``
+   * - Gain of the ramp against nominal codes
+     - printed
+     - 0.965
+     - 0.957
+     - 0.976
+     - transistors, ``ramp``
+   * - Code error, 24-sample record, TM=00
+     - 2 LSB at tt, 3 LSB
+     - 0.47
+     - 1.06
+     - 0.59
+     - transistors, ``record``
+   * - Fallback taken and recovered on the record
+     - at least 1 each
+     - 1, 1
+     - 1, 1
+     - 1, 1
+     - transistors, ``record``
+   * - Predictive codes on the record (of 24)
+     - printed
+     - 17
+     - 17
+     - 17
+     - transistors, ``record``
+   * - Power, VDDA + VDDD + VREF, 1 MS/s, TM=00 (uW)
+     - 25 at tt
+     - 7.08
+     - 5.79
+     - 10.16
+     - transistors, ``record``
+   * - Code shift under 50 mVpp supply ripple, 16 conversions (LSB)
+     - 1
+     - 0.67
+     - 0
+     - 1
+     - transistors, ``ripple``
+   * - TM=10 LSB code at the window centres, distance from 32 (LSB)
+     - 3 at tt
+     - 1
+     -
+     -
+     - transistors, ``testmode``
+   * - TM=10 flag errors
+     - 0 at tt
+     - 0
+     -
+     -
+     - transistors, ``testmode``
+   * - Codes left at -1.0 V and +1.0 V, TM=01
+     - at least 1
+     - 17
+     - 21
+     - 12
+     - transistors, ``fullscale``
+   * - Far-off predictions against TM=01 codes (LSB)
+     - 3
+     - 0
+     - 0
+     - 0
+     - transistors, ``overrange``
+   * - Predictive codes near codes 12 and 1010 (LSB)
+     - 1
+     - 0.09
+     - 0.77
+     - 0.06
+     - transistors, ``ends``
+   * - Lowest LSB node voltage over the record (V)
+     - at least 0
+     - 0.091
+     - 0.091
+     - 0.092
+     - transistors, ``record``
+   * - Comparator input-referred noise, worst of 0, 0.25, 0.5 V common mode (mV rms)
+     - 0.6
+     - 0.41
+     - 0.32
+     - 0.48
+     - schematic, ``comp_noise``, estimate from .noise
+   * - Comparator offset change over 0 to 0.55 V common mode, worst of ten seeds (mV)
+     - 3
+     - 1.72
+     - 1.72
+     - 1.97
+     - schematic, ``comp_offset``
+   * - Leakage change of the off sampling switch with its input (nA)
+     - 0.7
+     - 0.0004
+     - 0.00002
+     - 0.0042
+     - schematic, ``sw_ron``
+   * - Array transfer error, dac.toml (LSB)
+     - 3
+     - 0.25
+     - 0.23
+     - 0.28
+     - extracted array, ``dac_transfer``
+   * - LSB-array weight error, dac.toml (%)
+     - 1.5
+     - +0.49
+     - +1.01
+     - -0.30
+     - extracted array, ``dac_transfer``
+   * - Top-plate parasitic share, dac.toml (%)
+     - 4
+     - 2.65
+     - 2.45
+     - 2.91
+     - extracted array, ``dac_transfer``
+   * - Sine error rebuilt from the array's steps under mismatch, worst of ten seeds, dac.toml (LSB rms)
+     - 0.23
+     - 0.202
+     - 0.202
+     - 0.218
+     - extracted array, ``dac_transfer``
+   * - SNDR, -1 dBFS sine, worst of ten mismatch seeds (dB)
+     - at least 54
+     - 56.01
+     - 57.00
+     - 55.38
+     - model, ``model_sndr``
+   * - Model against transistors, record code error (LSB)
+     - 1 at tt
+     - 0.57
+     -
+     -
+     - model and transistors, ``model_agree``
+
+Power and energy
+----------------
+
+The converter draws 7.08 uW at tt over the 24-sample record in predictive mode (``record`` bench), within the
+specification's 25 uW for the analog supplies and the reference. The table splits the energy of a sample by
+supply. VDDA feeds the comparator alone and VREF the array through its drivers. VDDD feeds the clock
+generator, the interface buffers and the switch control. The clock generator's part of it is an estimate
+from its own bench (243 fJ a short strobe and 366 fJ a long one at tt, schematic, commit 109f986), times the
+9.5 strobes a sample of the record, of which about two are long.
+
+The synthesised logic adds 105.7 uW at tt, an estimate of the logic flow's report_power with about one net in
+20 changing at each of ten RDY edges a sample (``logic_flow``, routed logic). Most of it is the clocking of
+121 registers at every RDY edge, although 56 of them change once a sample. The converter with its logic
+therefore draws about 113 uW at 1 MS/s. No row of the specification bounds the logic's power.
+
+.. list-table:: Energy of a conversion at tt, 24-sample record (``energy`` bench, extracted array, 4e96287)
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Supply
+     - Predictive (pJ)
+     - Conventional (pJ)
+   * - VDDA, comparator
+     - 2.27
+     - 2.84
+   * - VREF, array and drivers
+     - 1.78
+     - 1.95
+   * - VDDD, all
+     - 3.02
+     - 3.38
+   * - VDDD, clock generator (estimate)
+     - about 2.5
+     -
+   * - VDDD, interface and control (difference)
+     - about 0.5
+     -
+   * - Array and comparator, ratio 0.848 (stretch bar 0.8, missed)
+     - 4.06
+     - 4.79
+
+Model
+-----
+
+The real-number model (``rtl/sar_model.sv``, described in ``doc/model.rst``) runs the very logic with the
+capacitor weights of the extracted array, the comparator's offset and noise at 0, 0.25 and 0.5 V common mode,
+the sampling switches' hold steps and kT/C, each fitted by block simulations at the corner and mismatch seed
+of the run. Its figures:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - SNDR, -1 dBFS sine of 13 cycles in 4096 samples, TM=00, ALPHA=2, ten seeds (dB)
+     - at least 54
+     - 56.01 to 57.15
+     - 57.00 to 58.46
+     - 55.38 to 56.42
+   * - Largest difference of the record's code error, model (noise off) against transistors (LSB)
+     - 1 at tt
+     - 0.57
+     -
+     -
+   * - Predictions inside the window, synthetic ECG of 1.2 million samples (stretch, %)
+     - at least 90
+     - 99.9997
+     -
+     -
+
+On the record the transistors read 0.47 LSB of code error and the model 0.52 LSB, and no code differs by more
+than one. The ECG record follows the dynamical model of McSharry and others, "A dynamical model for
+generating synthetic electrocardiogram signals" (Section II), with baseline wander and pacing pulses at full
+rate. It spans codes 387 to 766 and takes 7.88 decisions a sample on average. The model's timing is the set
+typed from the clock generator's bench at tt at every corner.
+
+.. figure:: model_spectrum.png
+
+   Spectrum of the worst model_sndr seed at ff_hot, a -1 dBFS sine of 13 cycles in 4096 samples in TM=00
+   (model, fitted from the extracted array and the schematics of the comparator and switches, run of commit
+   4e96287).
+
+.. figure:: record.png
+
+   Codes and errors after the best-fit line of the 24-sample record at the three corners (transistors,
+   extracted array, run of commit 4e96287). Sample 8 is a quarter-scale step, which saturates the
+   prediction, takes the fallback and returns to predictive mode at sample 14.
+
+.. figure:: comp_noise.png
+
+   Comparator input-referred noise against common mode, an estimate from .noise at the integration
+   operating point (schematic, run of commit 4e96287).
+
+Logic
+-----
+
+The logic is synthesised and routed by the stock OpenROAD flow with sg13g2_stdcell (``logic_flow`` bench,
+``scripts/logic_flow.tcl``) into 1937 cells, 121 of them registers, on a core of about 67,000 um2 at 36 %
+utilization. The comparator decision selects, at each RDY edge, between the two outcomes that the logic has
+decoded from its registers during the settle before. Because cmp leads RDY by only 0.10 to 0.25 ns, three
+delay cells ahead of the RDY tree place the capture edge 2.27 ns after the RDY pin at the slow corner and
+0.98 ns at the fast corner, inside the time that the comparator holds its decision. The whole-circuit
+benches carry the slow-corner capture edge and cmp arrival in their RDY and cmp bridges.
+
+.. list-table:: Logic timing, routed and extracted, 5 % derate
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure (ns)
+     - Limit
+     - Slow
+     - Fast
+   * - Worst setup slack
+     - at least 0
+     - 0.437
+     - 0.273
+   * - Worst hold slack
+     - at least 0
+     - 0.392
+     - 0.162
+   * - cmp setup against its own RDY edge
+     - at least 0
+     - 0.437
+     - 0.273
+   * - cmp hold against the comparator reset
+     - at least 0
+     - 0.525
+     - 1.592
+   * - RDY to the driver pins, margin within the 12.0 ns short settle at ff_hot
+     - at least 0
+     - 8.967
+     - 10.701
+
+The slow corner is 1.08 V and 125 C, the fast one 1.32 V and -40 C. Routing DRC and antenna violations are
+0. The self-checking testbench (``logic_bench``) runs the logic inside the model with the ideal parameter set
+over 1704 samples in every mode, and checks every code against an ideal quantiser and every flag and decision
+count against a reference predictor written apart from the logic: 0 failures. The reset test
+(``logic_reset``) starts from unknown state and finds no unknown output after reset.
+
+Test mode TM=10
+---------------
+
+Each of the 16 aligned windows is checked on its own preset. A window's LSB code at its centre input must
+read 32 within the limit below, and the flags must be set above and below the window. Note that the window
+centres depend on the converter's gain and offset, which are not trimmed, so the tester first measures them
+with conventional conversions.
+
+1. With CLKS running at 1 MHz and TM=01, pulse RST_N low and release it.
+2. Apply four DC inputs at nominal codes 48, 304, 720 and 976 (differential input (code - 512) x 1.953 mV)
+   and record one TM=01 code for each.
+3. Fit a straight line, code = offset + gain x nominal code, to the four pairs in least squares.
+4. For window w from 0 to 15, set MSB_IN = w and TM=10, and apply the input whose fitted code is 64 w + 32.
+   Read DOUT[5:0]. Then apply the inputs whose fitted codes are 48 codes above and below, and read SATH and
+   SATL.
+5. Pass the window when DOUT[9:6] equals w, the LSB code at the centre lies within 32 +-1, SATH
+   and SATL are both low at the centre, SATH is high above and SATL is high below.
+
+The fit points near both ends carry the bow of the conventional transfer into the end windows, which a line
+through codes 256 and 768 alone would extrapolate. The limit of the specification is 32 +-3 LSB. The
+tester's limit is tightened by a guard band of 2 LSB, the comparator's largest offset change over
+0 to 0.55 V common mode (3 mV, the bound held by the ``comparator_offset_change`` row, about 1.6 LSB
+at the top plates), because a window decides at a different common mode from the conventional conversions
+that found its centre. The outer flags need inputs beyond the full scale: SATH of window 15 and SATL of
+window 0 need codes above 1023 and below 0, about +-1.06 V differential at tt, which is within 35 mV of each
+pin's range. The ``testmode`` bench runs this procedure at tt (at 2 MS/s to save simulation time) and reads
+an LSB code error of 1 LSB and 0 flag errors.
+
+Stability and start-up
+----------------------
+
+No block contains a feedback amplifier or a self-biased bias circuit. The comparator and the clock
+generator are dynamic and reset by their own strobe, and the drivers and switches are static CMOS, so no
+stability or start-up analysis applies. The clock generator's supply sweep (``make clkgen-sweep``, 80 runs over
+the three corners) found no run that stopped.
+
+Layout
+------
+
+.. figure:: sar_dac.png
+
+   sar_dac, the drawn capacitor array with its 18 drivers (118.2 x 124.0 um), from ``layout/sar_dac.tcl``.
+
+The array passes DRC and LVS and is simulated from its extraction in every converter bench. The kit's rules
+LU.b and the wide-metal spacing rules are also measured by the project's own script (``measure/kit_rules.py``).
+
+Open items
+----------
+
+* The stretch row energy_ratio reads 0.848 against 0.8. The comparator carries more than half of the energy
+  and saves less than the array, because a predictive search still takes 7 to 9 decisions.
+* The sign-off's simulations take about 235 CPU-minutes and the CI run 49 minutes on eight cores, against
+  aims of 150 CPU-minutes and 30 minutes (``signoff/pending``, simulation_cost).
+* The logic's clocking power is not reduced (see Power and energy).
+* The whole-circuit benches carry the slow-corner logic delays at every corner; the fast corner's earlier
+  capture is not simulated on the transistors.

@@ -28,47 +28,59 @@ CLKS and RST_N. The test-mode, window, gain and output pins meet the logic's bri
 
 ## Results
 
-The converter's figures below come from the sign-off run of `.ci/run` on a clean clone of commit 354e3d4,
-with the kit's transistors. The capacitor array is the extracted layout in every converter bench; the other
-analog cells are simulated from their schematics. The model's rows were not part of that run, and
-`doc/model.rst` gives their figures from single runs of each bench. tt is 1.2 V and 27 C, ss_cold 1.08 V
-and -20 C, ff_hot 1.32 V and 85 C.
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit 4e96287, which ended in
+`SIGNOFF PASS` for both `signoff/dac.toml` and `signoff/adc.toml`. Transistor figures simulate the extracted
+capacitor array in every converter bench, with the other analog cells from their schematics and the logic
+through d_cosim. Model figures come from the real-number model fitted by block runs in the same bench, at the
+same corner and seed. tt is 1.2 V and 27 C, ss_cold 1.08 V and -20 C, ff_hot 1.32 V and 85 C. The datasheet,
+`doc/datasheet.rst`, carries the same figures.
 
-| row | limit | tt | ss_cold | ff_hot | bench |
+| row | limit | tt | ss_cold | ff_hot | source, bench |
 |---|---|---|---|---|---|
-| conversion_typical: code error of the full-scale ramp after best-fit offset and gain | at most 2 LSB at tt | 0.48 LSB | | | ramp |
-| conversion | at most 3 LSB | 0.48 LSB | 0.82 LSB | 0.74 LSB | ramp |
-| codes reached by the ramp from 16 to 1008 | (printed) | 33 to 991 | 36 to 987 | 28 to 996 | ramp |
-| record_error_typical: code error of the 24-sample record | at most 2 LSB at tt | 0.47 LSB | | | record |
-| record_error | at most 3 LSB | 0.47 LSB | 0.74 LSB | 0.33 LSB | record |
-| fallback_taken: forced episodes in the record | at least 1 | 1 | 1 | 1 | record |
-| fallback_recovered: predictive mode resumed after it | at least 1 | 1 | 1 | 1 | record |
-| predictive codes in the record (of 24) | (printed) | 17 | 17 | 17 | record |
-| power over the record | at most 25 uW at tt | 7.05 uW | 5.79 uW | 10.10 uW | record |
-| supply_ripple: code shift under supply ripple | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | ripple |
-| test_mode_window: TM=10 code error against the TM=01 fit | at most 3 LSB at tt | 1 LSB | | | testmode |
-| test_mode_flags: wrong SATH, SATL, PRED or FORCED | 0 at tt | 0 | | | testmode |
-| comparator_noise: worst of 0, 0.25 and 0.5 V common mode | at most 0.6 mV rms | 0.41 mV | 0.32 mV | 0.48 mV | comp_noise |
-| comparator_offset_change (project row): worst of ten seeds over 0 to 0.55 V | at most 3 mV | 1.72 mV | 1.72 mV | 1.97 mV | comp_offset |
-| energy_ratio: predictive against conventional energy (stretch) | at most 0.8 at tt | 0.847 (missed; stretch, gates nothing) | | | energy |
-| overrange (project row): far-off predictions against TM=01 codes | at most 3 LSB | 1 LSB | 0 LSB | 1 LSB | overrange |
-| range_ends (project row): predictive codes near nominal codes 12 and 1010 | at most 1 LSB | 0.09 LSB | 0.77 LSB | 0.89 LSB | ends |
-| full_scale (project row): codes left at +-1.0 V, TM=01 | at least 1 | 17 | 21 | 11 | fullscale |
-| hold_isolation (project row): leakage change of the off switch with its input | at most 0.7 nA | 0.0004 nA | 0.00002 nA | 0.0042 nA | sw_ron |
-| lsb_node (project row): lowest LSB node voltage over the record | at least 0 V | 0.091 V | 0.091 V | 0.092 V | record |
+| conversion_typical: code error of the full-scale ramp after best-fit offset and gain | at most 2 LSB at tt | 0.57 LSB | | | transistors, ramp |
+| conversion | at most 3 LSB | 0.57 LSB | 0.82 LSB | 0.48 LSB | transistors, ramp |
+| codes reached by the ramp from 16 to 1008 | (printed) | 33 to 991 | 36 to 987 | 28 to 996 | transistors, ramp |
+| record_error_typical: code error of the 24-sample record | at most 2 LSB at tt | 0.47 LSB | | | transistors, record |
+| record_error | at most 3 LSB | 0.47 LSB | 1.06 LSB | 0.59 LSB | transistors, record |
+| fallback_taken: forced episodes in the record | at least 1 | 1 | 1 | 1 | transistors, record |
+| fallback_recovered: predictive mode resumed after it | at least 1 | 1 | 1 | 1 | transistors, record |
+| predictive codes in the record (of 24) | (printed) | 17 | 17 | 17 | transistors, record |
+| power over the record (VDDA, VDDD and VREF) | at most 25 uW at tt | 7.08 uW | 5.79 uW | 10.16 uW | transistors, record |
+| supply_ripple: code shift under supply ripple | at most 1 LSB | 0.67 LSB | 0 LSB | 1 LSB | transistors, ripple |
+| test_mode_window: TM=10 code error against the TM=01 fit | at most 3 LSB at tt | 1 LSB | | | transistors, testmode |
+| test_mode_flags: wrong SATH, SATL, PRED or FORCED | 0 at tt | 0 | | | transistors, testmode |
+| comparator_noise: worst of 0, 0.25 and 0.5 V common mode | at most 0.6 mV rms | 0.41 mV | 0.32 mV | 0.48 mV | schematic, comp_noise (.noise estimate) |
+| model_sndr: -1 dBFS sine, ten mismatch seeds | at least 54 dB | 56.01 dB | 57.00 dB | 55.38 dB | model, model_sndr |
+| model_agreement: model against transistors, code error of each record sample | at most 1 LSB at tt | 0.57 LSB | | | model and transistors, model_agree |
+| prediction_hits: predictions inside the window, synthetic ECG (stretch) | at least 90 % at tt | 99.9997 % | | | model, model_ecg |
+| energy_ratio: predictive against conventional energy (stretch) | at most 0.8 at tt | 0.848 (missed; stretch, gates nothing) | | | transistors, energy |
+| logic_bench: failed checks of the logic's testbench | 0 | 0 | | | ideal model, logic_bench |
+| logic_reset: unknown outputs after reset | 0 | 0 | | | Icarus, logic_reset |
+| flow_violations: routing DRC and antenna | 0 | 0 | | | routed logic, logic_flow |
+| flow_setup_slack, flow_hold_slack: worst of slow and fast, 5 % derate | at least 0 ns | 0.273 ns, 0.162 ns | | | routed logic, logic_flow |
+| comparator_offset_change (project row): worst of ten seeds over 0 to 0.55 V | at most 3 mV | 1.72 mV | 1.72 mV | 1.97 mV | schematic, comp_offset |
+| overrange (project row): far-off predictions against TM=01 codes | at most 3 LSB | 0 LSB | 0 LSB | 0 LSB | transistors, overrange |
+| range_ends (project row): predictive codes near nominal codes 12 and 1010 | at most 1 LSB | 0.09 LSB | 0.77 LSB | 0.06 LSB | transistors, ends |
+| full_scale (project row): codes left at +-1.0 V, TM=01 | at least 1 | 17 | 21 | 12 | transistors, fullscale |
+| hold_isolation (project row): leakage change of the off switch with its input | at most 0.7 nA | 0.0004 nA | 0.00002 nA | 0.0042 nA | schematic, sw_ron |
+| lsb_node (project row): lowest LSB node voltage over the record | at least 0 V | 0.091 V | 0.091 V | 0.092 V | transistors, record |
+| dac_transfer (`signoff/dac.toml`): array step error after best-fit offset and gain | at most 3 LSB | 0.25 LSB | 0.23 LSB | 0.28 LSB | extracted array, dac_transfer |
+| lsb_array_weight (`signoff/dac.toml`) | within 1.5 % | +0.49 % | +1.01 % | -0.30 % | extracted array, dac_transfer |
+| top_plate_share (`signoff/dac.toml`) | at most 4 % | 2.65 % | 2.45 % | 2.91 % | extracted array, dac_transfer |
+| array_sine_error (`signoff/dac.toml`, project row): worst of ten seeds | at most 0.23 LSB rms | 0.202 | 0.202 | 0.218 | extracted array, dac_transfer |
 
-The drawn array alone (`signoff/dac.toml`, extracted, same run) signs off with SIGNOFF PASS: dac_transfer
-reads 0.25, 0.23 and 0.28 LSB at tt, ss_cold and ff_hot (at most 3 LSB), the LSB-array weight +0.49, +1.01
-and -0.30 % (within 1.5 %), the top-plate parasitic share 2.65, 2.45 and 2.91 % (at most 4 %), and the sine
-error rebuilt from its bit and preset steps under mismatch (project row `array_sine_error`, ten seeds a
-corner) at most 0.202, 0.202 and 0.218 LSB rms (at most 0.23); DRC and LVS pass and the planted layout fault
-is caught. The model, the logic testbench, the reset test and the logic flow have not been part of a CI run
-yet; their figures are in `doc/design_notes.rst` and `doc/model.rst`.
+The drawn array alone (`signoff/dac.toml`, extracted, same run) signs off with SIGNOFF PASS, DRC and LVS clean. All four planted
+faults are caught: the comparator pair (comparator_noise), the bridge drawn 0.3 um short (model_sndr), a
+preset mask one bit short (logic_bench) and a miswired unit (LVS of the array).
+
+The sign-off's simulations took about 235 CPU-minutes and the whole CI run 49 minutes on eight cores, above
+the aims of 150 CPU-minutes and 30 minutes; a record conversion costs 28 s of one thread at tt against 15 s.
+This stands in `signoff/pending` (simulation_cost), as does the energy_ratio stretch row.
 
 ## Getting started
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with XSPICE, xschem, Verilator, Icarus Verilog, Magic, Netgen,
-OpenROAD and yosys with OpenROAD-flow-scripts under `$FLOW_HOME` (the logic flow), Tcl, Python 3 with numpy, pytest and the klayout module (`$PYTHON_EXE`), and the `signoff` tool, which judges the configurations in `signoff/adc.toml` (the converter) and
+OpenROAD and yosys with OpenROAD-flow-scripts under `$FLOW_HOME` (the logic flow), Tcl, Python 3 with numpy, pytest, matplotlib (the datasheet's plots) and the klayout module (`$PYTHON_EXE`), and the `signoff` tool, which judges the configurations in `signoff/adc.toml` (the converter) and
 `signoff/dac.toml` (the drawn capacitor array) against the locked limits of the specification. Only a last line of `SIGNOFF PASS` from `signoff` means signed off;
 `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
 
@@ -99,6 +111,10 @@ and prints `failures = N`. `make logic-reset` starts the logic from unknown stat
 
 `make flow` runs the stock OpenROAD flow of the logic under `build/flow`, times the routed design at the slow
 and fast corners and prints the figures of the `logic_flow` bench. It takes about six minutes on two threads.
+
+`make datasheet-plots` draws the datasheet's plots (`doc/record.png`, `doc/model_spectrum.png`,
+`doc/comp_noise.png`) from the last whole sign-off run of `signoff/adc.toml`, with matplotlib;
+`doc/sar_dac.png` comes from `scripts/layout_png.py`.
 
 ## Pins
 
