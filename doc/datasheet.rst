@@ -219,7 +219,8 @@ tt is 1.2 V and 27 C, ss_cold 1.08 V and -20 C, ff_hot 1.32 V and 85 C, each wit
 figure comes from the sign-off run of ``.ci/run`` on a clean clone of commit 4e96287. Transistor figures
 simulate the extracted capacitor array with the other analog cells from their schematics; the logic runs
 in ngspice through d_cosim, with the RDY and cmp bridges carrying the routed logic's slow-corner delays.
-Code error is the largest residual after the best-fit offset and gain.
+Code error is the largest residual after the best-fit offset and gain. The plots below are drawn from that run
+by ``scripts/datasheet_plots.py`` (``make datasheet-plots``), and the layout plot by ``scripts/layout_png.py``.
 
 .. list-table::
    :header-rows: 1
