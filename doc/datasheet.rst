@@ -16,8 +16,9 @@ once to the 64-code window centred on the prediction. Six LSB decisions inside t
 A slow biopotential signal stays inside its window from sample to sample, so a typical sample takes 7
 decisions instead of 10.
 
-A prediction more than nine windows from mid-scale is confirmed by one to three ordinary decisions before
-the rest of the MSBs is switched, so that no preset takes a top plate below ground. A search that ends all
+The free decision confirms the sign of the prediction. A window 10 to 13 windows from mid-scale is confirmed
+by one more ordinary decision, and windows 14 and 15 by two more, before the rest of the MSBs is switched,
+so that no preset takes a top plate below ground. A disagreement counts as a saturation. A search that ends all
 ones or all zeros is saturated: every driver returns to VREF and the same held sample is converted again,
 conventionally, within the period. Two saturations in a row start four conventional conversions, after
 which the predictor is seeded again from the last two codes.
