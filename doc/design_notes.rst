@@ -306,6 +306,16 @@ What the flow does not cover:
   arrival (1.749 ns), so the transistor benches decide with the real comparator's lead and hold around the
   routed logic's capture. The fast corner's earlier capture is not simulated.
 
+* **The fastest clock generator was not the one in the SDC.** The SDC takes its figures from ff_hot, but at
+  ff, 1.32 V and -20 C (``signoff sim signoff/adc.toml clkgen --corner ff_hot --at temp=-20``, schematic,
+  commit 109f986) the clock generator is faster still: cmp leads RDY by 0.097 ns and is held 1.736 ns, the
+  short RDY cycle is 10.374 ns and the short settle 8.320 ns. The routed design of the CI run of commit
+  4e96287, timed again (``scripts/logic_flow.tcl timing``) at the fast corner with these figures, reads cmp
+  setup 0.267 ns, cmp hold 0.914 ns, worst hold 0.231 ns and a driver margin of 7.026 ns, all met. At the
+  slow corner the same figures fail the cmp hold by 0.153 ns, but slow logic and the fastest clock
+  generator cannot meet on one die, because both run on VDDD at one temperature; against the slow corner
+  the ff_hot figures already stand for a faster clock generator than the matching one.
+
 Failures met while building the flow:
 
 * **Both derates in one command.** ``set_timing_derate -early 0.95 -late 1.05`` stopped the first read of the

@@ -283,3 +283,61 @@ first logic in Icarus (design notes, logic in the simulator).
      - none
      - none needed
      - ``logic_bench`` and ``logic_reset``
+
+Review of the RDY capture delay
+-------------------------------
+
+The three delay cells ahead of the RDY tree, the constraints that time cmp against its own RDY edge, and the
+RDY and cmp bridges of the co-simulation were read from the specification and the change alone, with the
+clock generator's figures and the flow's slacks. Nothing was simulated in this reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The driver bound requires the pins 11.995 ns after RDY rises, which would leave the array 2.75 ns
+       of the 14.744 ns RDY cycle at ff_hot. Counted from RDY's fall instead, the routed drivers (3.028 ns
+       at slow) miss by 0.279 ns against the ff_hot figures, so the array then has 11.7 ns where the
+       settle was designed for 12.0 ns.
+     - minor
+     - None in the design. The array settles in 1.2 ns at ff_hot and 2.2 ns at ss_cold (``dac_settle``),
+       so 2.75 ns covers the buffer and the array, and at a matched corner (slow logic with the ss_cold
+       clock generator) the drivers arrive 1.19 ns before RDY falls. The SDC now says what the bound
+       leaves.
+     - ``logic_flow`` (driver margin); ``dac_settle``; the whole-circuit benches
+   * - The co-simulation's bridges carry the slow corner at every corner. At ff_hot they accept cmp up to
+       0.52 ns behind RDY, where the fast logic accepts only 0.17 ns, and at tt and ss_cold the drivers
+       switch 0.76 ns earlier than the routed logic's clock-to-output at slow. The outputs carry no delay,
+       and one cmp delay feeds every register, so a split capture cannot show.
+     - minor
+     - Not built. Bridge delays taken at each corner from the flow's matching corner, and the logic's
+       clock-to-output on the control outputs, would remove the difference. The flow's timing checks the
+       cmp lead at both flow corners.
+     - ``logic_flow`` (cmp setup and hold)
+   * - The clock generator's figures were taken at tt, ss_cold and ff_hot only. At ff, 1.32 V and -20 C the
+       lead, the hold, the cycle and the settle are all likely shorter than the ff_hot figures in the SDC;
+       the slow-corner cmp hold would fail below 1.889 ns.
+     - minor
+     - Run after the reading: at ff, 1.32 V and -20 C the clock generator reads a lead of 0.097 ns, a hold
+       of 1.736 ns, a cycle of 10.374 ns and a short settle of 8.320 ns. The routed logic timed at the fast
+       corner with these figures meets every check. Against the slow corner they fail the cmp hold by
+       0.153 ns, a pairing of slow logic with the fastest clock generator that one die cannot have, since
+       both run on VDDD at one temperature. The SDC keeps the ff_hot figures, which are conservative at the
+       slow corner.
+     - ``clkgen`` at ff, 1.32 V, -20 C and a fast-corner timing run (design notes, logic flow)
+   * - A comment in the logic said that cmp meets one multiplexer in front of each register and nothing
+       else, while synthesis folds it into the enables (up to six gates).
+     - minor
+     - The comment now says so.
+     - ``logic_flow`` (cmp setup)
+   * - Cases worked with no fault: cmp setup on the same edge with the smallest lead at both flow corners,
+       cmp hold against the comparator reset at slow and fast, the CLKS to RDY and RDY to CLKS bounds, the
+       hold cuts across the crossings, the first decision after the reset release, the result and the
+       predictor update on the edge after the last decision, RDY pulses through the delay cells.
+     - none
+     - none needed
+     - ``logic_flow``

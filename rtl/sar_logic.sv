@@ -300,7 +300,8 @@ module sar_logic (
   end
 
   // DECISION
-  // cmp meets one multiplexer in front of each register and nothing else.
+  // Here cmp meets one multiplexer in front of each register. Synthesis folds it into the enables, so the flow
+  // times cmp against its own RDY edge.
   always_ff @(posedge rdy or posedge conv_reset) begin
     if (conv_reset) begin
       state <= S_FIRST;

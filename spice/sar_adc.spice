@@ -96,9 +96,9 @@ Xob_dn1 dn1 dn1_l VDDD VSS sg13g2_buf_1
 Xob_dn0 dn0 dn0_l VDDD VSS sg13g2_buf_1
 
 * BRIDGE MODELS
-* One nanosecond each way stands in for the synthesised logic's own delay. The RDY and cmp delays are the
-* capture edge and the latest cmp arrival at the registers after their pins, at the slow corner of the
-* logic flow (logic_flow bench, commit 7111eeb).
+* One nanosecond on the inputs stands in for the synthesised logic's own delay, and the outputs switch at once.
+* The RDY and cmp delays are the capture edge and the latest cmp arrival at the registers after their pins,
+* at the slow corner of the logic flow (logic_flow bench, commit 7111eeb).
 .model logic_in adc_bridge in_low=0.45 in_high=0.65 rise_delay=1n fall_delay=1n
 .model logic_rdy adc_bridge in_low=0.45 in_high=0.65 rise_delay=2.27n fall_delay=2.27n
 .model logic_cmp adc_bridge in_low=0.45 in_high=0.65 rise_delay=1.75n fall_delay=1.75n

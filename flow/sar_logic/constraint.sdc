@@ -54,7 +54,8 @@ set_multicycle_path -setup 0 -from [get_ports cmp]
 set_multicycle_path -hold -1 -from [get_ports cmp]
 
 # DRIVERS
-# A driver step launched by an RDY edge must reach the pins within the short settle delay.
+# A driver step launched by an RDY edge must reach the pins within the short settle delay. That leaves the rest of
+# the RDY cycle (2.75 ns at ff_hot) to the interface buffer and the array, which settles in 1.2 ns there.
 set_output_delay -clock rdy -max [expr {$rdy_cycle - $short_settle}] $drivers
 set_output_delay -clock rdy -min 0 $drivers
 
