@@ -74,7 +74,8 @@ Pins
      - Function
    * - VINP, VINN
      - in
-     - Differential input, 0 to 1.0 V each, 2 Vpp differential full scale
+     - Differential input about a common mode of VREF/2 (0.5 V), each pin within 0 to 1.0 V, 2 Vpp
+       differential full scale.
    * - VREF
      - in
      - 1.0 V reference of the bottom-plate drivers, with 15 pF of on-chip MIM decoupling
@@ -107,7 +108,8 @@ Pins
      - Code, offset binary, 512 at zero differential input
    * - VALID
      - out
-     - Rises when DOUT is updated, falls at the next CLKS rising edge
+     - Rises when DOUT is updated, falls at the next CLKS rising edge. DOUT and the flags change on the edge
+       that raises VALID, so capture them on VALID's falling edge (the next CLKS rising edge).
    * - SATH, SATL
      - out
      - The LSB search ended all ones or all zeros
@@ -266,8 +268,11 @@ because the weight-64 bottom plates then join the inputs to the drain of a drive
 Electrical characteristics
 --------------------------
 
-tt is 1.2 V and 27 C, ss_cold 1.08 V and -20 C, ff_hot 1.32 V and 85 C, each with VREF at 1.0 V. Every
-figure comes from the sign-off run of ``.ci/run`` on a clean clone of commit bc69ce7. Transistor figures
+tt is 1.2 V and 27 C, ss_cold 1.08 V and -20 C, ff_hot 1.32 V and 85 C, each with VREF at 1.0 V and the
+inputs at 0.5 V common mode. The converter is characterised at 0.5 V common mode only. At 0.75 V,
+conversions at ss_cold do not finish within the period and codes are lost, and at 0.25 V the top plates
+fall below ground during conversion. Every figure comes from the sign-off run of ``.ci/run`` on a clean
+clone of commit bc69ce7. Transistor figures
 simulate the extracted capacitor array with the other analog cells from their schematics; the logic runs
 in ngspice through d_cosim, with the RDY and cmp bridges carrying the routed logic's slow-corner delays.
 Code error is the largest residual after the best-fit offset and gain. The plots below are drawn from that run
@@ -534,7 +539,9 @@ typed from the clock generator's bench at tt at every corner.
 
    Codes and errors after the best-fit line of the 24-sample record at the three corners (transistors,
    extracted array, run of commit bc69ce7). Sample 8 is a quarter-scale step, which saturates the
-   prediction, takes the fallback and returns to predictive mode at sample 14.
+   prediction, takes the fallback and returns to predictive mode at sample 14. The record's nominal codes
+   are 416, 419, 423, 421, 414, 410, 412, 417, 672, 670, 667, 664, 662, 659, 657, 655, 653, 651, 650, 648,
+   647, 646, 645 and 644.
 
 .. figure:: comp_noise.png
 

@@ -74,6 +74,8 @@ same corner and seed. tt is 1.2 V and 27 C, ss_cold 1.08 V and -20 C, ff_hot 1.3
 | top_plate_share (`signoff/dac.toml`) | at most 4 % | 2.80 % | 2.59 % | 3.05 % | extracted array, dac_transfer |
 | array_sine_error (`signoff/dac.toml`, project row): worst of ten seeds | at most 0.23 LSB rms | 0.202 | 0.200 | 0.222 | extracted array, dac_transfer |
 
+The record rows judge the record that the datasheet names in the caption of its record figure: the record's nominal codes are 416, 419, 423, 421, 414, 410, 412, 417, 672, 670, 667, 664, 662, 659, 657, 655, 653, 651, 650, 648, 647, 646, 645 and 644 (`tests/cases/record.txt`).
+
 The drawn array alone (`signoff/dac.toml`, extracted, same run) signs off with SIGNOFF PASS, DRC and LVS clean. All five planted
 faults are caught: the comparator pair (comparator_noise), an undersized integrating capacitor in the
 comparator (model_sndr), the bridge drawn 0.3 um short (model_sndr), a preset mask one bit short
@@ -160,7 +162,7 @@ the figures of the `logic_flow` bench. It takes about six minutes on two threads
 
 | pin | direction | function |
 |---|---|---|
-| VINP, VINN | in | differential input, 0 to 1.0 V each, 2 Vpp differential full scale |
+| VINP, VINN | in | differential input about a common mode of VREF/2 (0.5 V), each pin within 0 to 1.0 V, 2 Vpp differential full scale. |
 | VREF | in | 1.0 V reference for the bottom-plate drivers, with 15 pF of on-chip MIM decoupling |
 | VDDA | supply | comparator alone, 1.08 to 1.32 V |
 | VDDD | supply | clock generator, interface buffers, switch and driver control, and the synthesised logic, 1.08 to 1.32 V; up before VREF and the inputs |
@@ -171,7 +173,7 @@ the figures of the `logic_flow` bench. It takes about six minutes on two threads
 | MSB_IN[3:0] | in | window in TM=10 |
 | ALPHA[2:0] | in | slope gain 2^-ALPHA |
 | DOUT[9:0] | out | code, offset binary, 512 at zero differential input |
-| VALID | out | rises when DOUT is updated, falls at the next CLKS rising edge |
+| VALID | out | rises when DOUT is updated, falls at the next CLKS rising edge. DOUT and the flags change on the edge that raises VALID, so capture them on VALID's falling edge (the next CLKS rising edge). |
 | SATH, SATL | out | the LSB search ended all ones or all zeros |
 | PRED | out | the code came from a predictive search inside its window |
 | FORCED | out | the code came from one of the four forced conventional conversions |
