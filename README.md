@@ -74,7 +74,7 @@ same corner and seed. tt is 1.2 V and 27 C, ss_cold 1.08 V and -20 C, ff_hot 1.3
 | top_plate_share (`signoff/dac.toml`) | at most 4 % | 2.80 % | 2.59 % | 3.05 % | extracted array, dac_transfer |
 | array_sine_error (`signoff/dac.toml`, project row): worst of ten seeds | at most 0.23 LSB rms | 0.202 | 0.200 | 0.222 | extracted array, dac_transfer |
 
-The record rows judge the record that the datasheet names in the caption of its record figure: the record's nominal codes are 416, 419, 423, 421, 414, 410, 412, 417, 672, 670, 667, 664, 662, 659, 657, 655, 653, 651, 650, 648, 647, 646, 645 and 644 (`tests/cases/record.txt`).
+The record rows judge the record whose 24 nominal codes the datasheet lists in the caption of its record figure (`tests/cases/record.txt`).
 
 The drawn array alone (`signoff/dac.toml`, extracted, same run) signs off with SIGNOFF PASS, DRC and LVS clean. All five planted
 faults are caught: the comparator pair (comparator_noise), an undersized integrating capacitor in the
